@@ -1,23 +1,23 @@
 * comparator: storage phase and twenty trials with small inputs of both signs
 .include spice/comparator.spice
+.include spice/reference.spice
 .options method=gear reltol=1e-4
 
 * clock period 15.625 ns, frame of 16 cycles
 .param period=15.625n edge=100p
 
-* supplies and bias
+* supply and the IP's own bias
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 cdecap vdd 0 100p
-iref 0 vbn 10u
-xdiode vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xbias vdd 0 vbn vbp bias
 
-* vcm ladder tap, 6 kOhm Thevenin
-vrefp vrefp_in 0 {vrefp}
-vrefn vrefn_in 0 {vrefn}
-rladder_top vrefp_in vcm 8k
-rladder_bottom vcm vrefn_in 24k
-cvcm vcm 0 10p
+* bench reference through 10 Ohm a line, vcm from the IP's own reference
+vrefp_src refp_src 0 {vrefp}
+rrefp refp_src vrefp 10
+vrefn_src refn_src 0 {vrefn}
+rrefn refn_src vrefn 10
+xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
 
 * clock and frame controls, each behind 200 Ohm
 vclk clk_src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})

@@ -1,20 +1,20 @@
 * comparator_noise: preamplifier noise in the amplify and storage phases
 .include spice/comparator.spice
+.include spice/reference.spice
 .options method=gear reltol=1e-4
 
-* supplies and bias
+* supply and the IP's own bias
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 cdecap vdd 0 100p
-iref 0 vbn 10u
-xdiode vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xbias vdd 0 vbn vbp bias
 
-* vcm ladder tap, 6 kOhm Thevenin
-vrefp vrefp_in 0 {vrefp}
-vrefn vrefn_in 0 {vrefn}
-rladder_top vrefp_in vcm 8k
-rladder_bottom vcm vrefn_in 24k
-cvcm vcm 0 10p
+* bench reference through 10 Ohm a line, vcm from the IP's own reference
+vrefp_src refp_src 0 {vrefp}
+rrefp refp_src vrefp 10
+vrefn_src refn_src 0 {vrefn}
+rrefn refn_src vrefn 10
+xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
 
 * static phase controls, amplify phase unless storing=1
 .param storing=0

@@ -54,3 +54,10 @@ C {devices/lab_pin.sym} 1730 0 0 0 {name=l28 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 1770 30 0 1 {name=l29 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1770 0 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {start-up injection, off once running} 1790 40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 300 0 0 {name=Cw1 m=1 value=50f}
+C {devices/lab_pin.sym} 0 270 0 1 {name=lw1 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 0 330 0 1 {name=lw2 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 200 300 0 0 {name=Cw2 m=1 value=50f}
+C {devices/lab_pin.sym} 200 270 0 1 {name=lw3 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 200 330 0 1 {name=lw4 sig_type=std_logic lab=vss}
+T {estimated wire load of the bias lines to the preamplifiers and buffers} 0 360 0 0 0.2 0.2 {}

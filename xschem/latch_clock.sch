@@ -63,3 +63,7 @@ C {devices/lab_pin.sym} 1120 30 0 1 {name=l37 sig_type=std_logic lab=lclk}
 C {devices/lab_pin.sym} 1080 60 0 0 {name=l38 sig_type=std_logic lab=yb}
 C {devices/lab_pin.sym} 1120 90 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 60 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 0 700 0 0 {name=Cw1 m=1 value=5f}
+C {devices/lab_pin.sym} 0 670 0 1 {name=lw1 sig_type=std_logic lab=lclk}
+C {devices/lab_pin.sym} 0 730 0 1 {name=lw2 sig_type=std_logic lab=vss}
+T {estimated wire load} 0 760 0 0 0.2 0.2 {}

@@ -41,3 +41,10 @@ C {devices/lab_pin.sym} 620 280 0 1 {name=l17 sig_type=std_logic lab=sample_n}
 C {devices/lab_pin.sym} 580 310 0 0 {name=l18 sig_type=std_logic lab=sample}
 C {devices/lab_pin.sym} 620 340 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 310 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 0 700 0 0 {name=Cw1 m=1 value=15f}
+C {devices/lab_pin.sym} 0 670 0 1 {name=lw1 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 0 730 0 1 {name=lw2 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 200 700 0 0 {name=Cw2 m=1 value=15f}
+C {devices/lab_pin.sym} 200 670 0 1 {name=lw3 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 200 730 0 1 {name=lw4 sig_type=std_logic lab=vss}
+T {estimated wire load of the storage nodes} 0 760 0 0 0.2 0.2 {}

@@ -11,13 +11,13 @@ C {devices/ipin.sym} -600 -310 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -600 -280 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -600 -250 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -600 -220 0 0 {name=p7 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.7u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {larger area, its offset is not stored} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 um2: its offset is not stored, and a larger gate would divide the stored signal against the 200 fF storage capacitors} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.7u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=tail}

@@ -61,3 +61,10 @@ C {devices/lab_pin.sym} 1020 30 0 1 {name=l37 sig_type=std_logic lab=dec}
 C {devices/lab_pin.sym} 980 60 0 0 {name=l38 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1020 90 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 0 700 0 0 {name=Cw1 m=1 value=3f}
+C {devices/lab_pin.sym} 0 670 0 1 {name=lw1 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 0 730 0 1 {name=lw2 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 200 700 0 0 {name=Cw2 m=1 value=3f}
+C {devices/lab_pin.sym} 200 670 0 1 {name=lw3 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 200 730 0 1 {name=lw4 sig_type=std_logic lab=vss}
+T {estimated wire load} 0 760 0 0 0.2 0.2 {}

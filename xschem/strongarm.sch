@@ -11,13 +11,13 @@ C {devices/ipin.sym} -600 -310 0 0 {name=p4 lab=inn}
 C {devices/ipin.sym} -600 -280 0 0 {name=p5 lab=clk}
 C {devices/opin.sym} -600 -250 0 0 {name=p6 lab=outp}
 C {devices/opin.sym} -600 -220 0 0 {name=p7 lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.52u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {input pair, 4 um in two fingers at minimum length, for gm on the preamp2 output swing} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, 8 um2 against offset; its offset is divided by both preamplifiers} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=0.52u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 1 {name=l5 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l7 sig_type=std_logic lab=tail}
@@ -28,24 +28,24 @@ C {devices/lab_pin.sym} 130 400 0 0 {name=l10 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 170 430 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 400 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {weak tail, so the pair integrates before the latch regenerates} 190 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {cross-coupled NMOS, 2 um: half the input pair, so the pair sets the decision} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled NMOS, 4 um at 0.26 um: a quarter of the pair, 1 um2 against offset} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M5 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l17 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l18 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l19 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M6 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l22 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l23 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {cross-coupled PMOS, 2 um: regenerates within 1 ns at ss_cold} 40 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled PMOS, 4 um at 0.26 um: regenerates within 1.1 ns at ss_cold} 40 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M7 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l26 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l27 sig_type=std_logic lab=ap}
@@ -92,3 +92,22 @@ C {devices/lab_pin.sym} 1220 -70 0 1 {name=l57 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1180 -40 0 0 {name=l58 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 1220 -10 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -40 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 0 700 0 0 {name=Cw1 m=1 value=3f}
+C {devices/lab_pin.sym} 0 670 0 1 {name=lw1 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 0 730 0 1 {name=lw2 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 200 700 0 0 {name=Cw2 m=1 value=3f}
+C {devices/lab_pin.sym} 200 670 0 1 {name=lw3 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 200 730 0 1 {name=lw4 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 400 700 0 0 {name=Cw3 m=1 value=3f}
+C {devices/lab_pin.sym} 400 670 0 1 {name=lw5 sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} 400 730 0 1 {name=lw6 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 600 700 0 0 {name=Cw4 m=1 value=3f}
+C {devices/lab_pin.sym} 600 670 0 1 {name=lw7 sig_type=std_logic lab=ap}
+C {devices/lab_pin.sym} 600 730 0 1 {name=lw8 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 800 700 0 0 {name=Cw5 m=1 value=3f}
+C {devices/lab_pin.sym} 800 670 0 1 {name=lw9 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 800 730 0 1 {name=lw10 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1000 700 0 0 {name=Cw6 m=1 value=3f}
+C {devices/lab_pin.sym} 1000 670 0 1 {name=lw11 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1000 730 0 1 {name=lw12 sig_type=std_logic lab=vss}
+T {estimated wire load} 0 760 0 0 0.2 0.2 {}

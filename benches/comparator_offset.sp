@@ -1,0 +1,77 @@
+* comparator_offset: residual input offset after output offset storage, from a slow ramp
+.include spice/comparator.spice
+.include spice/reference.spice
+.options method=gear reltol=1e-4
+
+* clock period 15.625 ns; storage in cycles 0 to 4, then 48 trials
+.param period=15.625n edge=100p
+.param trials=48
+.param tstore={5*period}
+.param tend={(5+trials)*period}
+
+* ramp of the top-plate difference, about -3.1 to +3.1 mV over the trials
+.param span=3.2m
+
+* supply and the IP's own bias
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+cdecap vdd 0 100p
+xbias vdd 0 vbn vbp bias
+
+* bench reference through 10 Ohm a line, vcm from the IP's own reference
+vrefp_src refp_src 0 {vrefp}
+rrefp refp_src vrefp 10
+vrefn_src refn_src 0 {vrefn}
+rrefn refn_src vrefn 10
+xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
+
+* clock and frame controls, each behind 200 Ohm
+vclk clk_src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+rclk clk_src clk 200
+vsample sample_src 0 pwl(0 {vdd} {tstore+edge} {vdd} {tstore+2*edge} 0)
+rsample sample_src sample 200
+vsample_n sample_n_src 0 pwl(0 0 {tstore+edge} 0 {tstore+2*edge} {vdd})
+rsample_n sample_n_src sample_n 200
+ven comp_en_src 0 pwl(0 0 {tstore+edge} 0 {tstore+2*edge} {vdd})
+ren comp_en_src comp_en 200
+
+* Bottom plates step to the start of the ramp once the top switches are open, so
+* the offset is stored at exactly zero input, then ramp in opposite directions.
+.param tramp={tstore+period/4}
+vbottom_p bottom_p_src 0 pwl(0 0.6 {tramp} 0.6 {tramp+edge} {0.6-span/2} {tend} {0.6+span/2})
+vbottom_n bottom_n_src 0 pwl(0 0.6 {tramp} 0.6 {tramp+edge} {0.6+span/2} {tend} {0.6-span/2})
+rbottom_p bottom_p_src bottom_p 100
+rbottom_n bottom_n_src bottom_n 100
+
+* arrays of 2.6 pF and top switches to vcm while sample is high
+carray_p bottom_p top_p 2.6p
+carray_n bottom_n top_n 2.6p
+xtop_p top_p sample_n vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xtop_n top_n sample_n vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+xdut vdd 0 top_p top_n clk comp_en sample vcm vbn dec comparator
+
+.save v(dec) v(top_p) v(top_n) v(vdd)
+.tran 20p {tend}
+
+.control
+run
+linearize
+let step = time[1] - time[0]
+let vhalf = 0.5*v(vdd)[0]
+let difference = v(top_p) - v(top_n)
+
+* one line a trial: top-plate difference at the latch instant, then the decision
+* just before the next rising edge
+echo "* trial input_mv decision" > offset_trials.txt
+let trial = 0
+while trial < 48
+  let latch = floor((5 + trial + 0.5)*15.625e-9/step)
+  let before = floor((6 + trial)*15.625e-9/step - 0.3e-9/step)
+  let input_mv = 1e3*difference[$&latch]
+  let decision = v(dec)[$&before] gt vhalf
+  echo "$&trial $&input_mv $&decision" >> offset_trials.txt
+  let trial = trial + 1
+end
+.endc
+.end
