@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists logic synth test ramp-tt signoff clean
+.PHONY: all netlists logic synth test ramp-tt signoff crossings clean
 KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 all: netlists logic synth
@@ -55,6 +55,24 @@ signoff: all
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Each block's shortest bench at the corner crossings, and the ramp with a 45% clock high
+# phase at the slow corners. Slow, fails included, so it stays out of CI; the output is
+# committed under runs/crossings.
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs_hot,ff_wcs_cold
+CROSSING_BENCHES := startup ratio refbuf comparator comparator_noise fine_settle sampling
+JOBS ?= 4
+crossings: all
+	@mkdir -p build/crossings
+	@{ for bench in $(CROSSING_BENCHES); do \
+	    echo "$$ signoff sim runs/crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS)"; \
+	    signoff sim runs/crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) \
+	      -j $(JOBS) --out build/crossings/$$bench 2>&1 | grep -v '^Not a sign-off' || true; \
+	  done; \
+	  echo "$$ signoff sim runs/crossings/crossings.toml ramp --corner ss_hot,ss_cold --at duty=0.45"; \
+	  signoff sim runs/crossings/crossings.toml ramp --corner ss_hot,ss_cold --at duty=0.45 \
+	    -j $(JOBS) --out build/crossings/ramp 2>&1 | grep -v '^Not a sign-off' || true; \
+	} | tee runs/crossings/results.txt
 
 clean:
 	rm -rf build

@@ -11,21 +11,25 @@
 
 * Clock and frame
 .param tclk=15.625n
+.param duty=0.5
 .param tframe={16*tclk}
 .param tedge=4n
 .param trst=12n
 .param tsample0={tedge+5*tclk}
 .csparam supply={vdd}
+.csparam vrefp_bench={vrefp}
+.csparam vrefn_bench={vrefn}
 
-* Ramp: frame 0 warms up at mid-scale, frames 1 to 6 are scored
+* Ramp: frame 0 warms up at mid-scale, frames 1 to 6 are scored. Each scored input sits
+* half an LSB above the edge of its last trial, so a trial error of half an LSB moves a code.
 .param lsb={1.6/1024}
 .param vd0=0
-.param vd1={129.25*lsb-0.8}
-.param vd2={257.25*lsb-0.8}
+.param vd1={129.5*lsb-0.8}
+.param vd2={257.5*lsb-0.8}
 .param vd3={341.5*lsb-0.8}
-.param vd4={513.25*lsb-0.8}
+.param vd4={513.5*lsb-0.8}
 .param vd5={682.5*lsb-0.8}
-.param vd6={769.25*lsb-0.8}
+.param vd6={769.5*lsb-0.8}
 .param vcmi=0.6
 .param tstep=2n
 
@@ -64,8 +68,9 @@ vinn_src vinn_src 0 pwl(0 {vcmi-vd0/2}
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
-* Clock through 50 Ohm with 100 ps edges, reset and test mode from the tester
-vclk_src clk_src 0 pulse(0 {vdd} {tedge} 100p 100p {tclk/2-100p} {tclk})
+* Clock through 50 Ohm with 100 ps edges and a high phase of duty*tclk, reset and test
+* mode from the tester
+vclk_src clk_src 0 pulse(0 {vdd} {tedge} 100p 100p {duty*tclk-100p} {tclk})
 rclk clk_src clk 50
 vrst_src rst_src 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
 rrst rst_src rst_n 50
@@ -74,11 +79,13 @@ rtest test_mode vss 1k
 xdut vdd vss vrefp vrefn vinp vinn clk rst_n test_mode
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid test_bit test_phase hingeref_sar
 
-.save v(vinp) v(vinn) v(xdut.sample) v(valid)
+.save v(vinp) v(vinn) v(vrefp) v(vrefn) v(xdut.sample) v(valid)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-tran 20p 1750n
+* A 200 ps print step lets ngspice take long steps between the edges, which stay
+* breakpoints. It gave the same codes as 20 ps in half the time.
+tran 200p 1750n
 
 * One line a scored frame: the input at its sampling instant, then the code while valid
 echo "* frame input_v code valid" > ramp_samples.txt
@@ -101,5 +108,11 @@ foreach frame 1 2 3 4 5 6
   let valid_level = valid$frame gt half
   echo "$frame $&vin $&code $&valid_level" >> ramp_samples.txt
 end
+
+* Gain error of the on-chip reference span against the bench, from the 10 Ohm lines
+let span = v(vrefp) - v(vrefn)
+meas tran span_mean avg span from=$&tsample1 to=$&tsample6
+let gain_error_pct = 100*(span_mean/(vrefp_bench - vrefn_bench) - 1)
+print gain_error_pct
 .endc
 .end

@@ -22,4 +22,4 @@ The first run of the bench with mismatch gave a sigma of 868 uV (16 samples at t
 | 3 | latch cross-coupled pairs 4/0.26 um, second preamplifier 40/1 um | 453 | 774 |
 | 4 | second preamplifier 28/0.7 um, wire estimates added | 429 | 676 |
 
-The comparator bench still makes no wrong decision at the four corners, and the latch decides within 1.16 ns at ss_hot (0.88 ns before the latch grew). A lower residual needs a larger storage capacitor with a faster first stage, because the divider and the first-stage gain set it together.
+The comparator bench still makes no wrong decision at the four corners, and the latch decides within 1.14 ns at ss_cold and 1.16 ns at ss_hot, against 0.88 and 0.82 ns before the latch grew. A lower residual needs a larger storage capacitor with a faster first stage, because the divider and the first-stage gain set it together.
