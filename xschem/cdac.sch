@@ -56,7 +56,5 @@ C {devices/lab_pin.sym} 1250 -370 0 0 {name=l22 lab=ct}
 C {sg13g2_pr/cap_cmim.sym} 1250 0 0 0 {name=Ft model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 -30 0 0 {name=l23 lab=top}
 C {devices/lab_pin.sym} 1250 30 0 0 {name=l24 lab=ft}
-C {devices/capa.sym} 1700 -400 0 0 {name=Cwire m=1 value=150f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 -430 0 0 {name=l25 lab=top}
-C {devices/lab_pin.sym} 1700 -370 0 0 {name=l26 lab=0}
-T {estimate: comparator input and top-plate wiring, removed once the array is extracted} 1750 -420 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -10 0 0 {name=p14 lab=vss}
+T {Dummy ring, tied top and bottom in the layout} -380 20 0 0 0.2 0.2 {}
