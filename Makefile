@@ -9,10 +9,10 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists logic synth test ramp-tt signoff clean
+.PHONY: all netlists logic synth layout test ramp-tt signoff clean
 KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-all: netlists logic synth
+all: netlists logic synth layout
 
 # Leaf cells from xschem
 netlists: $(NETLISTS)
@@ -40,6 +40,16 @@ build/synth/sar_logic.v: rtl/sar_logic.sv flow/synth.tcl
 
 build/synth/sar_logic.spice: build/synth/sar_logic.v flow/netlist_spice.tcl
 	tclsh flow/netlist_spice.tcl $< $(KIT_CELLS) $@
+
+# Capacitor array drawn in Magic; the PNG in doc/ comes from layout/cdac_png.py
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/cdac.mag
+
+build/layout/cdac.mag: layout/cdac.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl < /dev/null > build/layout/magic.log 2>&1
+	@! grep -q "^Error" build/layout/magic.log || { cat build/layout/magic.log; rm -f $@; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "Error: no layout for cdac"; exit 1; }
 
 # Measurement tests
 test:
