@@ -26,8 +26,8 @@ xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
 * Fine arrays at their start state, as in the coarse trials
 xfine_p vdd 0 vfp vfn 0 0 0 0 0 0 fp16 fp8 fp4 fp2 fp1 fpt fine_driver
 xfine_n vdd 0 vfp vfn vdd vdd vdd vdd vdd vdd fn16 fn8 fn4 fn2 fn1 fnt fine_driver
-xdac_p top_p cp16 cp8 cp4 cp2 cp1 cpt fp16 fp8 fp4 fp2 fp1 fpt cdac
-xdac_n top_n cn16 cn8 cn4 cn2 cn1 cnt fn16 fn8 fn4 fn2 fn1 fnt cdac
+xdac_p top_p cp16 cp8 cp4 cp2 cp1 cpt fp16 fp8 fp4 fp2 fp1 fpt 0 cdac
+xdac_n top_n cn16 cn8 cn4 cn2 cn1 cnt fn16 fn8 fn4 fn2 fn1 fnt 0 cdac
 
 * The top plates float after sampling; 1 GOhm only gives the operating point a path
 rbleed_p top_p vcm 1g

@@ -77,14 +77,14 @@ xbuf_lon lon 0 vdd 0 sg13g2_buf_1
 * P side
 xsample_p vdd 0 sample inp cp16 cp8 cp4 cp2 cp1 cpt bootstrap_switch
 xtop_p vdd 0 sample top_p vcm top_switch
-xdac_p top_p cp16 cp8 cp4 cp2 cp1 cpt fp16 fp8 fp4 fp2 fp1 fpt cdac
+xdac_p top_p cp16 cp8 cp4 cp2 cp1 cpt fp16 fp8 fp4 fp2 fp1 fpt 0 cdac
 xcoarse_p vdd 0 vrefp vrefn sample hip d8p d4p lop lop lop cp16 cp8 cp4 cp2 cp1 cpt coarse_driver
 xfine_p vdd 0 vfp vfn lop lop lop lop lop lop fp16 fp8 fp4 fp2 fp1 fpt fine_driver
 
 * N side
 xsample_n vdd 0 sample inn cn16 cn8 cn4 cn2 cn1 cnt bootstrap_switch
 xtop_n vdd 0 sample top_n vcm top_switch
-xdac_n top_n cn16 cn8 cn4 cn2 cn1 cnt fn16 fn8 fn4 fn2 fn1 fnt cdac
+xdac_n top_n cn16 cn8 cn4 cn2 cn1 cnt fn16 fn8 fn4 fn2 fn1 fnt 0 cdac
 xcoarse_n vdd 0 vrefp vrefn sample lon d8n d4n hin hin hin cn16 cn8 cn4 cn2 cn1 cnt coarse_driver
 xfine_n vdd 0 vfp vfn hin hin hin hin hin hin fn16 fn8 fn4 fn2 fn1 fnt fine_driver
 

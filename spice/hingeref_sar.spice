@@ -16,8 +16,8 @@ xtop_p vdd vss sample top_p vcm top_switch
 xtop_n vdd vss sample top_n vcm top_switch
 
 * Arrays, coarse and fine on one top plate a side
-xdac_p top_p cp16 cp8 cp4 cp2 cp1 cpt fp16 fp8 fp4 fp2 fp1 fpt cdac
-xdac_n top_n cn16 cn8 cn4 cn2 cn1 cnt fn16 fn8 fn4 fn2 fn1 fnt cdac
+xdac_p top_p cp16 cp8 cp4 cp2 cp1 cpt fp16 fp8 fp4 fp2 fp1 fpt vss cdac
+xdac_n top_n cn16 cn8 cn4 cn2 cn1 cnt fn16 fn8 fn4 fn2 fn1 fnt vss cdac
 
 * Drivers; the coarse terminations sit at vrefn on P and vrefp on N in every trial
 xcoarse_p vdd vss vrefp vrefn sample coarse_p4 coarse_p3 coarse_p2 coarse_p1 coarse_p0 vss

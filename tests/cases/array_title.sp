@@ -1,0 +1,3 @@
+* title
+vhold top 0 0.6
+.end
