@@ -41,17 +41,17 @@ C {sg13g2_pr/rppd.sym} 0 -720 0 0 {name=R10 w=23e-6 l=17.4e-6 model=rppd body=vs
 C {devices/lab_pin.sym} 0 -750 0 0 {name=l19 sig_type=std_logic lab=n10}
 C {devices/lab_pin.sym} 0 -690 0 0 {name=l20 sig_type=std_logic lab=n9}
 C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=R11 w=23e-6 l=17.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -830 0 0 {name=l21 sig_type=std_logic lab=vfn}
+C {devices/lab_pin.sym} 0 -830 0 0 {name=l21 sig_type=std_logic lab=t11}
 C {devices/lab_pin.sym} 0 -770 0 0 {name=l22 sig_type=std_logic lab=n10}
 C {sg13g2_pr/rppd.sym} 0 -880 0 0 {name=R12 w=23e-6 l=17.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -910 0 0 {name=l23 sig_type=std_logic lab=n12}
-C {devices/lab_pin.sym} 0 -850 0 0 {name=l24 sig_type=std_logic lab=vfn}
+C {devices/lab_pin.sym} 0 -850 0 0 {name=l24 sig_type=std_logic lab=t11}
 C {sg13g2_pr/rppd.sym} 0 -960 0 0 {name=R13 w=23e-6 l=17.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -990 0 0 {name=l25 sig_type=std_logic lab=vfp}
+C {devices/lab_pin.sym} 0 -990 0 0 {name=l25 sig_type=std_logic lab=t13}
 C {devices/lab_pin.sym} 0 -930 0 0 {name=l26 sig_type=std_logic lab=n12}
 C {sg13g2_pr/rppd.sym} 0 -1040 0 0 {name=R14 w=23e-6 l=17.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -1070 0 0 {name=l27 sig_type=std_logic lab=n14}
-C {devices/lab_pin.sym} 0 -1010 0 0 {name=l28 sig_type=std_logic lab=vfp}
+C {devices/lab_pin.sym} 0 -1010 0 0 {name=l28 sig_type=std_logic lab=t13}
 C {sg13g2_pr/rppd.sym} 0 -1120 0 0 {name=R15 w=23e-6 l=17.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -1150 0 0 {name=l29 sig_type=std_logic lab=n15}
 C {devices/lab_pin.sym} 0 -1090 0 0 {name=l30 sig_type=std_logic lab=n14}
@@ -90,3 +90,19 @@ C {devices/capa.sym} 300 -880 0 0 {name=C2 m=1 value=100f footprint=1206 device=
 C {devices/lab_pin.sym} 300 -910 0 0 {name=l51 sig_type=std_logic lab=vfn}
 C {devices/lab_pin.sym} 300 -850 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {estimated wire load to the fine drivers} 340 -840 0 0 0.2 0.2 {}
+C {devices/res.sym} 600 -1040 0 0 {name=R25 value=20 footprint=1206 device=resistor m=1}
+C {devices/lab_pin.sym} 600 -1070 0 0 {name=l53 sig_type=std_logic lab=t13}
+C {devices/lab_pin.sym} 600 -1010 0 0 {name=l54 sig_type=std_logic lab=vfp}
+T {estimated routing resistance to the twelve fine transmission gates} 640 -1000 0 0 0.2 0.2 {}
+C {devices/res.sym} 600 -880 0 0 {name=R26 value=20 footprint=1206 device=resistor m=1}
+C {devices/lab_pin.sym} 600 -910 0 0 {name=l55 sig_type=std_logic lab=t11}
+C {devices/lab_pin.sym} 600 -850 0 0 {name=l56 sig_type=std_logic lab=vfn}
+T {estimated routing resistance to the twelve fine transmission gates} 640 -840 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 -1870 0 0 {name=C3 m=1 value=40f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 300 -1900 0 0 {name=l57 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 300 -1840 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {estimated wire load of the ladder end} 340 -1830 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 30 0 0 {name=C4 m=1 value=40f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l59 sig_type=std_logic lab=bottom}
+C {devices/lab_pin.sym} 300 60 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {estimated wire load of the ladder end} 340 70 0 0 0.2 0.2 {}
