@@ -1,11 +1,29 @@
 # Reference buffer loop gain
 
-Both buffers are simple two-stage Miller amplifiers, and with ladder_fine as their load neither reaches the 60 dB of loop gain that the ratio budget assumes. The refbuf bench gives 45 to 50 dB for refbuf_low and 38.5 to 46 dB for refbuf_high over the four corners (38.5 dB at ss_hot).
+The first cut used two simple two-stage Miller amplifiers, and with ladder_fine as their load neither reached the 60 dB of loop gain that the ratio budget assumes. The refbuf bench gave 45 to 50 dB for refbuf_low and 38.5 to 46 dB for refbuf_high over the four corners (38.5 dB at ss_hot).
 
 ## Cause
 
-The second stage drives 4.8 kOhm of ladder into the other buffer, so its gain is gm times about 4.5 kOhm, between 4 and 8 at 72.5 uA. The first stage then needs a gain of a few hundred, and the sg13_lv NMOS does not give it. At 10 uA its gm/gds stays near 40 to 50 whatever the length (L = 2 to 20 um at Vds = 0.3 V), while the PMOS reaches about 250. In refbuf_high the NMOS input pair sets the output resistance of the first stage, and in refbuf_low the NMOS mirror load does.
+The second stage drives 4.8 kOhm of ladder into the other buffer, so its gain is only gm times about 4.5 kOhm. The first stage then needs a gain of a few hundred, and the sg13_lv NMOS does not give it. At 10 uA its gm/gds stays near 40 to 60 whatever the length, while a long PMOS reaches 200 to 400 once it has 0.3 V across it. In refbuf_high the NMOS input pair set the output resistance of the first stage, and in refbuf_low the NMOS mirror load did.
 
-## Fix, not yet done
+A plain cascode of the limiting device does not fit at 1.08 V. Below refbuf_high's input pair the tail sits at 0.41 V at ss_cold and n1 at about 0.56 V, which leaves no room for a cascode. An NMOS mirror with low-voltage cascodes needs its threshold to exceed the cascode's saturation voltage, and the long-channel lv NMOS threshold (0.15 to 0.3 V) is too low for that at ff_hot.
 
-Cascode the device that limits each first stage. refbuf_low has room for a low-voltage cascode on its NMOS mirror (n1 may sit anywhere from 0.3 V up to 0.74 V at ss_cold). refbuf_high has about 0.2 V between its tail and n1 at ss_cold, so its input pair needs a cascode biased close to the tail, or a folded first stage. Until then the finite gain shows up as the corner spread of the systematic offsets (offset_low_mv and offset_high_mv in the ratio bench).
+## Fix
+
+Both buffers now have folded-cascode first stages whose mirror is made of PMOS devices, and the NMOS devices only carry fixed currents behind cascodes:
+
+- refbuf_high folds its NMOS input pair into a PMOS low-voltage cascode mirror (M4, M5 with cascodes M6, M7), over NMOS sinks with cascodes.
+- refbuf_low folds its PMOS input pair into NMOS sinks with cascodes, under a PMOS low-voltage cascode mirror.
+
+The first-stage output n1 then sits at the level of the PMOS mirror, so both output devices are PMOS sources whose Vsg matches the mirror's (see the systematic offset note). refbuf_low sinks the ladder current through an NMOS device M13, which is biased by a copy of the replica current and driven from n1 through C4 above 1 MHz. The cascode gates come from refbuf_bias, as rppd drops of 0.3 V (NMOS) and 0.27 V (PMOS) on top of copies of the cascodes, so the saturation margins hold over corners.
+
+The refbuf bench, schematic, now gives:
+
+| Corner | Loop gain low (dB) | Phase margin low (deg) | Loop gain high (dB) | Phase margin high (deg) |
+|---|---|---|---|---|
+| tt | 71.3 | 102.5 | 81.0 | 85.7 |
+| ss_cold | 72.0 | 102.1 | 84.6 | 82.8 |
+| ss_hot | 67.9 | 104.9 | 78.6 | 89.9 |
+| ff_hot | 70.6 | 96.4 | 74.2 | 79.3 |
+
+refbuf_low's margin is above 90 degrees because the path through C4 adds a zero near its crossover (4.2 to 10 MHz). The Miller capacitors are 10.8 pF with about 6 kOhm of nulling resistance.
