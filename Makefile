@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists logic synth test ramp-tt signoff clean
+.PHONY: all netlists logic synth test ramp-tt mismatch signoff clean
 KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 all: netlists logic synth
@@ -48,6 +48,22 @@ test:
 # The converter's main bench at the typical corner
 ramp-tt: all
 	signoff sim signoff/hingeref_sar.toml ramp --corner tt
+
+# Ratio over 16 fixed-seed mismatch samples at every corner, outside CI.
+# The sign-off samples at tt only; this keeps the other corners on record.
+MISMATCH_CORNERS := tt ss_cold ss_hot ff_hot
+
+mismatch: netlists
+	@mkdir -p runs/mismatch build
+	@{ echo "# commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches signoff || echo ', with local changes'), schematic"; \
+	  for corner in $(MISMATCH_CORNERS); do \
+	    command="signoff sim signoff/hingeref_sar.toml ratio --corner $$corner --samples 16 -j 2 --out build/mismatch/$$corner"; \
+	    echo; echo "$$ $$command"; \
+	    $$command > build/mismatch-$$corner.log 2>&1; status=$$?; \
+	    grep -E "^(ratio|row|Error)" build/mismatch-$$corner.log; \
+	    echo "exit status $$status"; \
+	  done; } > runs/mismatch/ratio.txt
+	@cat runs/mismatch/ratio.txt
 
 # Every check of every configuration
 signoff: all

@@ -1,14 +1,24 @@
 # Ratio mismatch spread
 
-The ratio_mismatch row draws 16 fixed-seed samples with both resistor and transistor mismatch. signoff loads the kit's mismatch sections (mos, res and cap with `_mismatch`) for a sampled run. In the rppd model every instance draws its own sheet resistance, width and length, and every MOS instance its own threshold, mobility, width and length, so both kinds are in the draw. A row without a `corners` key is sampled at every corner, not only at tt.
+The ratio_mismatch row draws 16 fixed-seed samples with both resistor and transistor mismatch. signoff loads the kit's mismatch sections (mos, res and cap with `_mismatch`) for a sampled run. In the rppd model every instance draws its own sheet resistance, width and length, and every MOS instance its own threshold, mobility, width and length, so both kinds are in the draw.
 
-| Corner | Nominal (%) | 16 samples (%) | Samples outside ±0.5% |
-|---|---|---|---|
-| tt | -0.024 | -0.369 to 0.403 | 0 |
-| ss_cold | -0.358 | -0.718 to 0.070 | 3 |
-| ss_hot | 0.121 | -0.241 to 0.590 | 1 |
-| ff_hot | 0.426 | 0.101 to 0.851 | 5 |
+The row has no `corners` key, so the sign-off samples it at the typical corner only. The other three corners are sampled outside CI by `make mismatch`, which runs the ratio bench with 16 samples at each corner and writes its figures and commands to `runs/mismatch/ratio.txt`.
 
-The sigma is 0.17 to 0.19% against a budget of 0.12%. The taps of ladder_full contribute 0.16 mV of the 0.43 mV sigma of the span, and the buffer offsets 0.27 to 0.39 mV each against 0.2 mV. The offsets are larger than planned because the loads are small (100 um2 NMOS in refbuf_low, 144 um2 PMOS in refbuf_high) and because the low first-stage gain lets the output devices' own mismatch through. The systematic part at ss_cold and ff_hot (see the loop gain note) uses most of the remaining room.
+## First cut
 
-Larger loads at the same W/L and a cascoded first stage address both parts. This row is not met yet at ss_cold, ss_hot and ff_hot.
+At tt the first cut gave -0.369 to 0.403% with a sigma of 0.178%, against a budget of 0.12%. The taps of ladder_full contributed 0.16 mV of the 0.43 mV sigma of the span, and the buffer offsets 0.27 to 0.37 mV each against 0.2 mV. The offsets were larger than planned because the loads were small (100 um2 NMOS in refbuf_low, 144 um2 PMOS in refbuf_high) and because the low first-stage gain let the output devices' own mismatch through. No sampled run at the other corners was recorded for the first cut.
+
+## Now
+
+Each device's share of the buffer offset is its threshold sigma times its gm over the input pair's gm, so the folded stages give the input pairs more current (15 uA a side) and the fold and mirror devices less (5 uA in the cascode branches). The input pairs are 800 um2 (PMOS) and 1800 um2 (NMOS), the NMOS fold sinks of refbuf_low 1600 um2 at W/L = 2, and the ladder_full units 396 um2 (four times the first cut's area at the same W/L). The ladder_fine units keep their 400 um2, because larger units slowed the fine taps (see the wire loads note).
+
+`make mismatch` on commit a83873e (schematic) gives:
+
+| Corner | Nominal (%) | 16 samples (%) | Sigma (%) | offset_low sigma (mV) | offset_high sigma (mV) |
+|---|---|---|---|---|---|
+| tt | 0.0023 | -0.164 to 0.156 | 0.092 | 0.113 | 0.125 |
+| ss_cold | 0.0005 | -0.178 to 0.146 | 0.091 | 0.112 | 0.124 |
+| ss_hot | 0.0026 | -0.157 to 0.166 | 0.093 | 0.115 | 0.127 |
+| ff_hot | 0.0042 | -0.151 to 0.167 | 0.092 | 0.115 | 0.126 |
+
+Every sample at every corner is within ±0.5%, and the sigma is within the 0.12% budget. The samples use the same seeds at every corner, so the four spreads are close to one another. The sigma of the tap span of ladder_full is 0.079 mV (0.026%).
