@@ -84,13 +84,13 @@ C {devices/lab_pin.sym} 770 220 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 770 280 0 1 {name=l46 sig_type=std_logic lab=drive}
 C {devices/lab_pin.sym} 730 250 0 0 {name=l47 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 770 250 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {output source, same Vsg as M10 at about 27 uA} 790 290 0 0 0.2 0.2 {}
+T {output source, same Vsg as M10 at about 33 uA} 790 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=M13 l=1u w=45u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 220 0 1 {name=l49 sig_type=std_logic lab=drive}
 C {devices/lab_pin.sym} 1020 280 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l51 sig_type=std_logic lab=sinkgate}
 C {devices/lab_pin.sym} 1020 250 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {output sink, nine copies of M14, about 90 uA} 1040 290 0 0 0.2 0.2 {}
+T {output sink, nine copies of M14, about 95 uA} 1040 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 250 0 0 {name=M14 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 220 0 1 {name=l53 sig_type=std_logic lab=sinkbias}
 C {devices/lab_pin.sym} 1270 280 0 1 {name=l54 sig_type=std_logic lab=vss}
