@@ -3,7 +3,10 @@
 // MSB first in cycles 5 to 14, and cycle 15 registers the code and asserts valid. Every output
 // is a register or its complement, so the DAC lines change only at rising edges and the latch
 // fires at the falling edge in between. The upper five bits drive the coarse array against the
-// full reference, the lower five the fine array against the scaled one.
+// full reference, the lower five the fine array against the scaled one. The fine array floats
+// (fine_en low) from the last tracking cycle, while the top plates are still held, through the
+// five coarse trials, so coarse steps never kick the scaled reference. It is driven again from
+// the first fine trial on.
 `timescale 1ns / 1ps
 
 module sar_logic (
@@ -17,6 +20,7 @@ module sar_logic (
     output logic [4:0] coarse_n,
     output logic [5:0] fine_p,       // bit 5 is the fine termination unit
     output logic [5:0] fine_n,
+    output logic       fine_en,      // 0 floats every fine group
     output logic [9:0] code,
     output logic       valid,
     output logic       test_bit,
@@ -24,6 +28,7 @@ module sar_logic (
 );
 
     localparam logic [3:0] LAST_TRACK = 4'd4;
+    localparam logic [3:0] LAST_COARSE = 4'd9;
     localparam logic [3:0] LAST_TRIAL = 4'd14;
     localparam logic [9:0] START = 10'b10_0000_0000;
 
@@ -51,12 +56,14 @@ module sar_logic (
             cycle   <= 4'd0;
             trial   <= START;
             sample  <= 1'b1;
+            fine_en <= 1'b1;
             comp_en <= 1'b0;
             code    <= 10'd0;
             valid   <= 1'b0;
         end else begin
             cycle   <= cycle + 4'd1;
             sample  <= tracking_next;
+            fine_en <= (cycle < LAST_TRACK - 4'd1) || (cycle >= LAST_COARSE);
             comp_en <= (cycle >= LAST_TRACK) && (cycle < LAST_TRIAL);
             valid   <= (cycle == LAST_TRIAL);
 
