@@ -1,9 +1,12 @@
-hingeref-sar sampling: track, sample and three trials on both sides of the array
+hingeref-sar sampling: track, sample, the coarse trials and the first fine trials on both sides of the array
+
+.include spice/reference.spice
 
 .option method=gear reltol=1e-4
 
-* Frame timing. A short first sample takes vinn at the top of the range, then the
-* scored frame tracks for six cycles and samples at the rising edge of cycle 5.
+* Frame timing. A short first sample takes vinn at the top of the range with the fine
+* arrays floating, so the top plates reach their full-scale excursion. The scored frame
+* then tracks for six cycles and samples at the rising edge of cycle 5.
 .param tclk=15.625n
 .param trise0=2n
 .param tfall0=20n
@@ -12,10 +15,12 @@ hingeref-sar sampling: track, sample and three trials on both sides of the array
 .param tedge=100p
 .param lsb={1.6/1024}
 
-* Input: steps during tracking, then sits 1.25 LSB above the third trial level
+* Input: steps during tracking, then sits 0.75 LSB below the fifth trial level (code 672),
+* so the coarse residue at the first fine trial is 31.25 LSB, the largest the fine array
+* meets when it reconnects
 .param vcmi=0.6
 .param vd0=-0.8
-.param vd1={0.2+1.25*lsb}
+.param vd1={671.25*lsb-0.8}
 .param tstep=30n
 
 * Supply
@@ -23,27 +28,13 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.5
 csupply vdd 0 200p
 
-* Stand-in for the reference block: bench reference with 10 Ohm a line and the
-* 20 pF decoupling, the full ladder for vcm, and the two buffer outputs across
-* the fine ladder with about 2 pF between its taps.
+* Bench reference through 10 Ohm a line, then the IP's own bias and reference
 vrefp_src rp_src 0 {vrefp}
 vrefn_src rn_src 0 {vrefn}
 rrefp rp_src vrefp 10
 rrefn rn_src vrefn 10
-cref vrefp vrefn 20p
-rfull4 vrefn tap4 8k
-rfull10 tap4 tap10 12k
-rfull12 tap10 vcm 4k
-rfull16 vcm vrefp 8k
-cvcm vcm 0 10p
-vlow_src low_src 0 {vrefn+0.25*(vrefp-vrefn)}
-vhigh_src high_src 0 {vrefn+0.625*(vrefp-vrefn)}
-rlow low_src fine_low 10
-rhigh high_src fine_high 10
-rfine11 fine_low vfn 2.2k
-rfine13 vfn vfp 400
-rfine24 vfp fine_high 2.2k
-cfine vfp vfn 2p
+xbias vdd 0 vbn vbp bias
+xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
 
 * Differential input through 50 Ohm a line
 vinp_src inp_src 0 pwl(0 {vcmi+vd0/2} {tstep} {vcmi+vd0/2} {tstep+1n} {vcmi+vd1/2})
@@ -56,17 +47,47 @@ vsample_src sample_src 0 pwl(0 0 {trise0} 0 {trise0+tedge} {vdd} {tfall0} {vdd} 
 + {trise} 0 {trise+tedge} {vdd} {tfall} {vdd} {tfall+tedge} 0)
 xbuf_sample sample sample_src vdd 0 sg13g2_buf_4
 
-* Trial 2 sets d8, trial 3 clears d8 and sets d4
 .param ttrial2={tfall+tclk}
 .param ttrial3={tfall+2*tclk}
+.param ttrial4={tfall+3*tclk}
+.param ttrial5={tfall+4*tclk}
+.param ttrial6={tfall+5*tclk}
+.param ttrial7={tfall+6*tclk}
+.param tstop={tfall+7*tclk}
+
+* Fine arrays float from one cycle before each sampling edge until the first fine trial. In
+* the short first frame they reconnect once the top plates are back at vcm, as they would at
+* the end of a conversion, so the reference is as quiet as in a conversion when the scored
+* frame floats them again.
+ven_src en_src 0 pwl(0 {vdd} {tfall0-tclk} {vdd} {tfall0-tclk+tedge} 0 {trise+4n} 0 {trise+4n+tedge} {vdd}
++ {tfall-tclk} {vdd} {tfall-tclk+tedge} 0 {ttrial6} 0 {ttrial6+tedge} {vdd})
+xbuf_en fine_en en_src vdd 0 sg13g2_buf_4
+
+* Trials of code 671: 768 and 704 and 672 are cleared, 640, 656 and 664 kept
 vd8_src d8_src 0 pwl(0 0 {ttrial2} 0 {ttrial2+tedge} {vdd} {ttrial3} {vdd} {ttrial3+tedge} 0)
 vd4_src d4_src 0 pwl(0 0 {ttrial3} 0 {ttrial3+tedge} {vdd})
+vd2_src d2_src 0 pwl(0 0 {ttrial4} 0 {ttrial4+tedge} {vdd} {ttrial5} {vdd} {ttrial5+tedge} 0)
+vd1_src d1_src 0 pwl(0 0 {ttrial5} 0 {ttrial5+tedge} {vdd} {ttrial6} {vdd} {ttrial6+tedge} 0)
+vf16_src f16_src 0 pwl(0 0 {ttrial6} 0 {ttrial6+tedge} {vdd})
+vf8_src f8_src 0 pwl(0 0 {ttrial7} 0 {ttrial7+tedge} {vdd})
 vd8n_src d8n_src 0 pwl(0 {vdd} {ttrial2} {vdd} {ttrial2+tedge} 0 {ttrial3} 0 {ttrial3+tedge} {vdd})
 vd4n_src d4n_src 0 pwl(0 {vdd} {ttrial3} {vdd} {ttrial3+tedge} 0)
+vd2n_src d2n_src 0 pwl(0 {vdd} {ttrial4} {vdd} {ttrial4+tedge} 0 {ttrial5} 0 {ttrial5+tedge} {vdd})
+vd1n_src d1n_src 0 pwl(0 {vdd} {ttrial5} {vdd} {ttrial5+tedge} 0 {ttrial6} 0 {ttrial6+tedge} {vdd})
+vf16n_src f16n_src 0 pwl(0 {vdd} {ttrial6} {vdd} {ttrial6+tedge} 0)
+vf8n_src f8n_src 0 pwl(0 {vdd} {ttrial7} {vdd} {ttrial7+tedge} 0)
 xbuf_d8p d8p d8_src vdd 0 sg13g2_buf_1
 xbuf_d4p d4p d4_src vdd 0 sg13g2_buf_1
+xbuf_d2p d2p d2_src vdd 0 sg13g2_buf_1
+xbuf_d1p d1p d1_src vdd 0 sg13g2_buf_1
+xbuf_f16p f16p f16_src vdd 0 sg13g2_buf_1
+xbuf_f8p f8p f8_src vdd 0 sg13g2_buf_1
 xbuf_d8n d8n d8n_src vdd 0 sg13g2_buf_1
 xbuf_d4n d4n d4n_src vdd 0 sg13g2_buf_1
+xbuf_d2n d2n d2n_src vdd 0 sg13g2_buf_1
+xbuf_d1n d1n d1n_src vdd 0 sg13g2_buf_1
+xbuf_f16n f16n f16n_src vdd 0 sg13g2_buf_1
+xbuf_f8n f8n f8n_src vdd 0 sg13g2_buf_1
 
 * Static bits, one buffer a side for each level
 xbuf_hip hip vdd vdd 0 sg13g2_buf_1
@@ -78,23 +99,35 @@ xbuf_lon lon 0 vdd 0 sg13g2_buf_1
 xsample_p vdd 0 sample inp cp16 cp8 cp4 cp2 cp1 cpt bootstrap_switch
 xtop_p vdd 0 sample top_p vcm top_switch
 xdac_p top_p cp16 cp8 cp4 cp2 cp1 cpt fp16 fp8 fp4 fp2 fp1 fpt cdac
-xcoarse_p vdd 0 vrefp vrefn sample hip d8p d4p lop lop lop cp16 cp8 cp4 cp2 cp1 cpt coarse_driver
-xfine_p vdd 0 vfp vfn lop lop lop lop lop lop fp16 fp8 fp4 fp2 fp1 fpt fine_driver
+xcoarse_p vdd 0 vrefp vrefn sample hip d8p d4p d2p d1p lop cp16 cp8 cp4 cp2 cp1 cpt coarse_driver
+xfine_p vdd 0 vfp vfn f16p f8p lop lop lop lop fine_en fp16 fp8 fp4 fp2 fp1 fpt fine_driver
 
 * N side
 xsample_n vdd 0 sample inn cn16 cn8 cn4 cn2 cn1 cnt bootstrap_switch
 xtop_n vdd 0 sample top_n vcm top_switch
 xdac_n top_n cn16 cn8 cn4 cn2 cn1 cnt fn16 fn8 fn4 fn2 fn1 fnt cdac
-xcoarse_n vdd 0 vrefp vrefn sample lon d8n d4n hin hin hin cn16 cn8 cn4 cn2 cn1 cnt coarse_driver
-xfine_n vdd 0 vfp vfn hin hin hin hin hin hin fn16 fn8 fn4 fn2 fn1 fnt fine_driver
+xcoarse_n vdd 0 vrefp vrefn sample lon d8n d4n d2n d1n hin cn16 cn8 cn4 cn2 cn1 cnt coarse_driver
+xfine_n vdd 0 vfp vfn f16n f8n hin hin hin hin fine_en fn16 fn8 fn4 fn2 fn1 fnt fine_driver
+
+* Estimate: comparator input and top-plate wiring
+ctop_p top_p 0 150f
+ctop_n top_n 0 150f
+
+* The top plates float at the operating point, with sample low; 1 GOhm only gives them a path
+rbleed_p top_p vcm 1g
+rbleed_n top_n vcm 1g
+
+.csparam run_end={tstop}
+.csparam excursion_start={tfall0}
 
 .control
-save v(vdd) v(vrefp) v(vrefn) v(vcm) v(sample) v(inp) v(inn) v(top_p) v(top_n) v(cp8) v(cn8)
+save v(vdd) v(vrefp) v(vrefn) v(vcm) v(vfp) v(vfn) v(sample) v(inp) v(inn) v(top_p) v(top_n)
++ v(cp8) v(cn8) v(fp16) v(fn16)
 + v(xtop_p.gate) v(xtop_n.gate)
 + v(xsample_p.gate) v(xsample_p.boot) v(xsample_p.bot) v(xsample_p.xg) v(xsample_p.mid)
 + v(xsample_n.gate) v(xsample_n.boot) v(xsample_n.bot) v(xsample_n.xg) v(xsample_n.mid)
-+ v(xcoarse_p.pg16) v(xcoarse_p.ng8) v(xcoarse_n.pg8) v(xcoarse_n.ng16) v(fp16) v(vfn)
-tran 10p 160n
++ v(xcoarse_p.pg16) v(xcoarse_p.ng8) v(xcoarse_n.pg8) v(xcoarse_n.ng16)
+tran 10p $&run_end
 
 let lsb = 1.6/1024
 let tclk = 15.625n
@@ -142,17 +175,35 @@ let boot_after_top_ps = (boot_off_first - top_off) / 1p
 let drive_after_boot_ps = (drive_on_first - boot_off_last) / 1p
 let boot_after_drive_ps = (boot_on_first - drive_off_last) / 1p
 
-* Sampled input and top plates at the three latch instants
+* Sampled input, then the top plates at the seven latch instants and settled at the
+* end of trials 5 and 6
 let vtop = v(top_p) - v(top_n)
 let vspan = v(vrefp) - v(vrefn)
+let vfine = v(vfp) - v(vfn)
 let vin = v(inp) - v(inn)
 meas tran vin_sampled find vin at=t_top_off_p
 let tl1 = t_sample_fall + 0.5*tclk
 let tl2 = tl1 + tclk
 let tl3 = tl2 + tclk
+let tl4 = tl3 + tclk
+let tl5 = tl4 + tclk
+let tl6 = tl5 + tclk
+let tl7 = tl6 + tclk
+let te6 = t_sample_fall + 5*tclk
+let te7 = te6 + tclk
+let before6 = te6 - 200p
+let before7 = te7 - 200p
+let settled7 = te7 + tclk - 200p
 meas tran vtop1 find vtop at=tl1
 meas tran vtop2 find vtop at=tl2
 meas tran vtop3 find vtop at=tl3
+meas tran vtop4 find vtop at=tl4
+meas tran vtop5 find vtop at=tl5
+meas tran vtop6 find vtop at=tl6
+meas tran vtop7 find vtop at=tl7
+meas tran vtop_before6 find vtop at=before6
+meas tran vtop_before7 find vtop at=before7
+meas tran vtop_settled7 find vtop at=settled7
 meas tran topp1 find v(top_p) at=tl1
 meas tran topp2 find v(top_p) at=tl2
 meas tran topn1 find v(top_n) at=tl1
@@ -161,33 +212,83 @@ meas tran cp8_1 find v(cp8) at=tl1
 meas tran cp8_2 find v(cp8) at=tl2
 meas tran cn8_1 find v(cn8) at=tl1
 meas tran cn8_2 find v(cn8) at=tl2
+meas tran span1 find vspan at=tl1
 meas tran span2 find vspan at=tl2
 meas tran span3 find vspan at=tl3
+meas tran span4 find vspan at=tl4
+meas tran span5 find vspan at=tl5
+meas tran span_settled find vspan at=before7
+meas tran fine_span_settled find vfine at=before7
 
-* Attenuation from the group-8 step itself, so it holds at every capacitor corner
+* Attenuation of the coarse trials (fine arrays floating) from the group-8 step, and of the
+* fine trials from the fine group-8 step of trial 7, both between settled levels, so they
+* hold at every capacitor corner
 let attenuation = 4 * ((topp2 - topp1) - (topn2 - topn1)) / ((cp8_2 - cp8_1) - (cn8_2 - cn8_1))
+let fine_attenuation = 2 * (vtop_settled7 - vtop_before7) / fine_span_settled
 
-* Trial levels of codes 512, 768 and 640, from the reference as it arrives on chip
-let dac1 = 0
-let dac2 = span2 / 2
-let dac3 = span3 / 4
+* Trial levels of codes 512, 768, 640, 704 and 672 from the full reference as it arrives on
+* chip, and of codes 656 and 664 from the settled references, so that the fine trials also
+* carry any error of the scaled reference
+let dac1 = span1 * (16/16 - 1)
+let dac2 = span2 * (24/16 - 1)
+let dac3 = span3 * (20/16 - 1)
+let dac4 = span4 * (22/16 - 1)
+let dac5 = span5 * (21/16 - 1)
+let dac5_settled = span_settled * (21/16 - 1)
+let dac6 = span_settled * (20/16 - 1) + 16 * fine_span_settled / 16
+let dac7 = span_settled * (20/16 - 1) + 24 * fine_span_settled / 16
 let trial1_error_lsb = (vtop1 / attenuation - (dac1 - vin_sampled)) / lsb
 let trial2_error_lsb = (vtop2 / attenuation - (dac2 - vin_sampled)) / lsb
 let trial3_error_lsb = (vtop3 / attenuation - (dac3 - vin_sampled)) / lsb
-let top_error_lsb = max(abs(trial1_error_lsb), max(abs(trial2_error_lsb), abs(trial3_error_lsb)))
-let trial3_residue_lsb = -vtop3 / attenuation / lsb
+let trial4_error_lsb = (vtop4 / attenuation - (dac4 - vin_sampled)) / lsb
+let trial5_error_lsb = (vtop5 / attenuation - (dac5 - vin_sampled)) / lsb
+let trial6_error_lsb = (vtop6 / fine_attenuation - (dac6 - vin_sampled)) / lsb
+let trial7_error_lsb = (vtop7 / fine_attenuation - (dac7 - vin_sampled)) / lsb
+let coarse_error_lsb = max(max(abs(trial1_error_lsb), abs(trial2_error_lsb)), max(abs(trial3_error_lsb), abs(trial4_error_lsb)))
+let coarse_error_lsb = max(coarse_error_lsb, abs(trial5_error_lsb))
+let top_error_lsb = max(coarse_error_lsb, max(abs(trial6_error_lsb), abs(trial7_error_lsb)))
+let trial5_residue_lsb = -vtop5 / attenuation / lsb
 
-* Recovery of the largest fine group from the trial-2 kick. The time constant is
-* taken between half and half/e of the peak, after the coarse edge has ended.
-let fine_dev = abs(v(fp16) - v(vfn))
-let tk0 = t_sample_fall + tclk
-let tk1 = tk0 + 4n
-meas tran fine_peak max fine_dev from=tk0 to=tk1
-meas tran t_fine_peak max_at fine_dev from=tk0 to=tk1
-meas tran t_fine_half when fine_dev=fine_peak/2 fall=1 td=$&t_fine_peak
-meas tran t_fine_tau when fine_dev=fine_peak/5.4366 fall=1 td=$&t_fine_peak
-let fine_tau_ps = (t_fine_tau - t_fine_half) / 1p
-let fine_kick_mv = fine_peak / 1m
+* Offset that floating adds to the fine trials against the coarse ones: the settled level
+* error at the end of trial 6 less that at the end of trial 5. It shows up as a code error
+* next to every 32nd code.
+let coarse_settled_lsb = (vtop_before6 / attenuation - (dac5_settled - vin_sampled)) / lsb
+let fine_settled_lsb = (vtop_before7 / fine_attenuation - (dac6 - vin_sampled)) / lsb
+let float_offset_lsb = fine_settled_lsb - coarse_settled_lsb
+
+* Reconnect recovery of the largest fine group at the first fine trial, where it leaves its
+* floating level for vfp (P) or vfn (N). The time constant is taken between half and half/e
+* of the peak deviation from that tap.
+let fine_dev_p = abs(v(fp16) - v(vfp))
+let fine_dev_n = abs(v(fn16) - v(vfn))
+let tk1 = te6 + 4n
+meas tran fine_peak_p max fine_dev_p from=te6 to=tk1
+meas tran t_fine_peak_p max_at fine_dev_p from=te6 to=tk1
+meas tran t_fine_half_p when fine_dev_p=fine_peak_p/2 fall=1 td=$&t_fine_peak_p
+meas tran t_fine_tau_p when fine_dev_p=fine_peak_p/5.4366 fall=1 td=$&t_fine_peak_p
+meas tran fine_peak_n max fine_dev_n from=te6 to=tk1
+meas tran t_fine_peak_n max_at fine_dev_n from=te6 to=tk1
+meas tran t_fine_half_n when fine_dev_n=fine_peak_n/2 fall=1 td=$&t_fine_peak_n
+meas tran t_fine_tau_n when fine_dev_n=fine_peak_n/5.4366 fall=1 td=$&t_fine_peak_n
+let fine_tau_ps = max(t_fine_tau_p - t_fine_half_p, t_fine_tau_n - t_fine_half_n) / 1p
+let fine_kick_mv = max(fine_peak_p, fine_peak_n) / 1m
+
+* Top-plate excursion with the fine arrays floating, from the full-scale first sample on,
+* and the range of the floating fine bottom plates
+meas tran top_p_high max v(top_p) from=$&excursion_start to=$&run_end
+meas tran top_n_high max v(top_n) from=$&excursion_start to=$&run_end
+meas tran top_p_low min v(top_p) from=$&excursion_start to=$&run_end
+meas tran top_n_low min v(top_n) from=$&excursion_start to=$&run_end
+meas tran fine_p_high max v(fp16) from=$&excursion_start to=$&run_end
+meas tran fine_n_high max v(fn16) from=$&excursion_start to=$&run_end
+meas tran fine_p_low min v(fp16) from=$&excursion_start to=$&run_end
+meas tran fine_n_low min v(fn16) from=$&excursion_start to=$&run_end
+meas tran supply_low min v(vdd) from=$&excursion_start to=$&run_end
+let top_high_v = max(top_p_high, top_n_high)
+let top_low_v = min(top_p_low, top_n_low)
+let top_headroom_mv = (supply_low - top_high_v) / 1m
+let fine_bottom_high_v = max(fine_p_high, fine_n_high)
+let fine_bottom_low_v = min(fine_p_low, fine_n_low)
 
 * Largest excess over the supply between two terminals of a bootstrap device.
 * The pass devices' gate-to-bulk voltage is left out, since their channel is
@@ -216,13 +317,25 @@ print boot_after_top_ps
 print drive_after_boot_ps
 print boot_after_drive_ps
 print attenuation
+print fine_attenuation
 print trial1_error_lsb
 print trial2_error_lsb
 print trial3_error_lsb
+print trial4_error_lsb
+print trial5_error_lsb
+print trial6_error_lsb
+print trial7_error_lsb
+print coarse_error_lsb
 print top_error_lsb
-print trial3_residue_lsb
+print trial5_residue_lsb
+print float_offset_lsb
 print fine_kick_mv
 print fine_tau_ps
+print top_high_v
+print top_low_v
+print top_headroom_mv
+print fine_bottom_high_v
+print fine_bottom_low_v
 print boot_stress_over_vdd_mv
 .endc
 
