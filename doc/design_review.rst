@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work started, by reviewers who had no part in it and
-worked concrete cases through it. The table keeps each fault that held, what it would have cost,
-what we changed and which run now covers it. Figures named here come from the schematic runs
-listed in the README.
+The plan was reviewed twice before design work started, and the first cut on transistors once
+more, by reviewers who had no part in it and worked concrete cases through it. The table keeps
+each fault that held, what it would have cost, what we changed and which run now covers it.
+Figures named here come from the runs listed in the README (schematic, with the capacitor array
+extracted once it was drawn).
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +80,61 @@ listed in the README.
      - The loop is measured with ladder_full driving both buffers through its taps and
        ladder_fine between their outputs, with taps 4 and 10 bypassed in ``ref_decap``.
      - ``refbuf`` bench.
+   * - C1
+     - The buffers' output current did not track the ladder current, because their bias came
+       from the constant-gm cell. The ratio drifted from -0.36% at ss_cold to +0.43% at ff_hot,
+       and with a sigma near 0.18% a fifth to a third of the dies at those corners would miss
+       ±0.5%.
+     - serious
+     - ``refbuf_bias`` makes the buffers' currents from an rppd replica of the ladders, and both
+       buffers got folded-cascode first stages with at least 67 dB of loop gain. Larger ladder
+       units and wire estimates on every reference run.
+     - ``ratio`` at every corner (±0.005%), ``refbuf`` loop gain and phase margin, and
+       ``make mismatch`` (16 fixed-seed samples at every corner, sigma 0.092% at most,
+       recorded in ``runs/mismatch/ratio.txt``).
+   * - C2
+     - The first ramp point passed on 11 uV because the expected code ignored the 10 Ohm
+       reference lines, so the typical row could not tell a good converter from one a code low.
+     - serious
+     - The scored inputs sit half an LSB above the last trial's edge, and the on-chip reference
+       gain error is printed as ``ramp.gain_error_pct``.
+     - ``ramp`` at every corner.
+   * - C3
+     - Both comparator benches ran on an ideal 10 uA bias and an ideal vcm, so the first-stage
+       gain at the slow corners and the decision time were measured at the wrong current.
+     - serious
+     - The benches use the IP's ``bias`` and ``reference`` cells. The first-stage gain, 4.6 at
+       ss_hot on the real bias, is now at least 5.7 with a PMOS bleed past the loads.
+     - Row ``comparator_gain`` (at least 5 at every corner), ``comparator``,
+       ``comparator_noise``, and the planted fault ``preamp1_short_load``.
+   * - C4
+     - The sampling bench stood an ideal reference in for the buffers, so the fine-reference
+       residue of 0.13 to 0.33 LSB after a coarse kick never showed in a conversion.
+     - serious
+     - The fine arrays float through the coarse trials, so no coarse step kicks the fine taps.
+       The sampling and fine_settle benches use the real bias and reference.
+     - Row ``fine_settle`` at every corner, ``sampling`` (``fine_tau_ps``,
+       ``float_offset_lsb``) and the ramp.
+   * - C5
+     - The ratio-mismatch note reported sampled runs at every corner that no run had made.
+     - minor
+     - The note now quotes only the recorded ``make mismatch`` run.
+     - ``runs/mismatch/ratio.txt``.
+   * - C6
+     - The latch, storage and reference cells carried no wire estimate, so the nodes that set
+       the storage divider, the latch balance and the fine residue were too light.
+     - minor
+     - Symmetric estimates on every cell (3 fF on latch nodes, 15 fF on storage nodes, 50 fF on
+       the bias lines, 30 to 50 fF and 10 to 30 Ohm on the reference runs). The drawn array
+       carries its extraction, and 150 fF of top-plate wiring stays as an estimate in the
+       converter.
+     - ``comparator``, ``fine_settle`` and ``ramp`` at every corner.
+   * - C7
+     - With every clock phase 6% short, the converter read up to 2 LSB low at ss_hot, so a
+       bench clock of 45% duty would miss the ramp row.
+     - serious
+     - The ``trial_timing`` bench showed that the coarse trials' top plate had not settled to
+       0.3 mV within the whole 7.8 ns high phase at ss_hot, because the fine arrays followed the
+       kicked fine reference. The floating fine array removes that tail (C4).
+     - ``trial_timing`` and the ramp with a 45% high phase at ss_hot and ss_cold, recorded in
+       ``runs/crossings/results.txt``.
