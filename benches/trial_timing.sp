@@ -8,6 +8,9 @@
 .model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_logic.vvp"]
 
 .option method=gear reltol=1e-4
+* The bootstrap capacitors float while the switches track at reset, so every node gets
+* 1 TOhm to ground to give the operating point a path (tau of seconds on these nodes).
+.option rshunt=1e12
 
 * Clock and frame
 .param tclk=15.625n
