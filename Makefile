@@ -101,9 +101,11 @@ crossings: all
 	    signoff sim runs/crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) \
 	      -j $(JOBS) --out build/crossings/$$bench 2>&1 | grep -v '^Not a sign-off' || true; \
 	  done; \
-	  echo "$$ signoff sim runs/crossings/crossings.toml ramp --corner ss_hot,ss_cold --at duty=0.45"; \
-	  signoff sim runs/crossings/crossings.toml ramp --corner ss_hot,ss_cold --at duty=0.45 \
-	    -j $(JOBS) --out build/crossings/ramp 2>&1 | grep -v '^Not a sign-off' || true; \
+	  for bench in ramp trial_timing; do \
+	    echo "$$ signoff sim runs/crossings/crossings.toml $$bench --corner ss_hot,ss_cold --at duty=0.45"; \
+	    signoff sim runs/crossings/crossings.toml $$bench --corner ss_hot,ss_cold --at duty=0.45 \
+	      -j $(JOBS) --out build/crossings/$$bench 2>&1 | grep -v '^Not a sign-off' || true; \
+	  done; \
 	} | tee runs/crossings/results.txt
 
 clean:

@@ -65,7 +65,8 @@ xdut vdd vss vrefp vrefn vinp vinn clk rst_n test_mode
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-tran 20p 760n
+* 200 ps print step, as in the ramp bench (doc/notes/transient-step.md)
+tran 200p 760n
 
 * Average power drawn from the supply and from the bench reference
 let supply_power = -v(vdd_src) * i(vsupply)

@@ -103,10 +103,13 @@ extracted once it was drawn).
      - Both comparator benches ran on an ideal 10 uA bias and an ideal vcm, so the first-stage
        gain at the slow corners and the decision time were measured at the wrong current.
      - serious
-     - The benches use the IP's ``bias`` and ``reference`` cells. The first-stage gain, 4.6 at
-       ss_hot on the real bias, is now at least 5.7 with a PMOS bleed past the loads.
-     - Row ``comparator_gain`` (at least 5 at every corner), ``comparator``,
-       ``comparator_noise``, and the planted fault ``preamp1_short_load``.
+     - The benches use the IP's ``bias`` and ``reference`` cells, and the first-stage gain is a
+       row of its own. It is 4.59 at ss_hot on the real bias. A PMOS bleed past the loads
+       reached 5.74 but broke the whole converter's operating point at ss_cold and was taken
+       out, so the row is still open.
+     - Row ``comparator_gain`` (missed at ss_hot, in ``signoff/pending`` with two recorded
+       attempts), ``comparator``, ``comparator_noise``, and the planted fault
+       ``preamp1_short_load``.
    * - C4
      - The sampling bench stood an ideal reference in for the buffers, so the fine-reference
        residue of 0.13 to 0.33 LSB after a coarse kick never showed in a conversion.

@@ -28,11 +28,11 @@ C {devices/lab_pin.sym} 130 200 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 170 230 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 200 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {16 units, 160 uA, noise is set by the capacitors} 190 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -200 0 0 {name=R1 w=2e-6 l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -200 0 0 {name=R1 w=2e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l14 sig_type=std_logic lab=outn}
-T {8.3 kOhm carrying 50 uA, output near 0.61 V at ss_hot} 60 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=R2 w=2e-6 l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5.2 kOhm, output near 0.63 V at 1.08 V} 60 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=R2 w=2e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l16 sig_type=std_logic lab=outp}
 C {devices/capa.sym} 600 -100 0 0 {name=C1 m=1 value=8f}
@@ -49,26 +49,3 @@ T {about Cgd, cancels the Miller share of the input capacitance} 40 490 0 0 0.2 
 C {sg13g2_pr/cap_cmim.sym} 300 450 0 0 {name=C6 model=cap_cmim w=3.8e-6 l=3.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 420 0 1 {name=l23 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 300 480 0 1 {name=l24 sig_type=std_logic lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l25 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l26 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {one bias unit for the bleed mirror} 640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 170 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l30 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l31 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 920 200 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {bleed mirror diode, long for low gm and noise} 940 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M4 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l34 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l35 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {Bleeds 30 of the 80 uA a side past the load, so the load can be larger for the same drop. That lifts the gain at ss_hot from 4.6 to 5.7.} 1240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=M5 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 170 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l38 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1520 230 0 1 {name=l39 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1520 200 0 1 {name=l40 sig_type=std_logic lab=vdd}

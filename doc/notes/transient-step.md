@@ -9,4 +9,11 @@ The ramp bench was run twice at tt on the same netlists (schematic, comparator w
 | 20 ps | 129, 257, 341, 513, 682, 769 | | 14.6 min |
 | 200 ps | 129, 257, 341, 513, 682, 769 | 3 uV (0.002 LSB) | 7.6 min |
 
-The ramp bench now uses 200 ps.
+The power bench was compared the same way at tt (schematic, with a first-stage bleed in the comparator that was later taken out again), both runs started together on a loaded machine:
+
+| Print step | total_mw | Codes | Wall time (one thread) |
+|---|---|---|---|
+| 20 ps | 0.82284 | 341, 682 | 27.1 min |
+| 200 ps | 0.82286 | 341, 682 | 11.8 min |
+
+Both benches now use 200 ps.
