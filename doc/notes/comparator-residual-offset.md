@@ -6,20 +6,21 @@ The output offset storage removes the first preamplifier's offset, but whatever 
 
 The limit is ±800 uV at the comparator input, from two parts of the error budget.
 
-- While the fine array floats in the coarse trials, the top plate sees a larger attenuation (about 0.85) than in the fine trials (0.47), so a comparator offset Vos moves the coarse thresholds by Vos/0.85 at the input and the fine ones by Vos/0.47. The difference, about 0.95 Vos, is a DNL step at every 32nd code. At 800 uV it is 0.49 LSB, just inside the 0.5 LSB DNL goal.
-- The same offset is a converter offset of Vos/0.47, 1.1 LSB at 800 uV, and it stays well inside the ±5.9 mV that the test mode's null search covers.
+- While the fine array floats in the coarse trials, the top plate sees a larger attenuation (0.63 to 0.68 in the sampling bench) than in the fine trials (about 0.44), so a comparator offset Vos moves the coarse thresholds by Vos/0.68 at the input and the fine ones by Vos/0.44. The difference, about 0.8 Vos, is a DNL step at every 32nd code. At 800 uV it is 0.41 LSB, inside the 0.5 LSB DNL goal.
+- The same offset is a converter offset of Vos/0.44, 1.2 LSB at 800 uV, and it stays well inside the ±5.9 mV that the test mode's null search covers.
 
-The attenuations are the plan's figures. The next stage's model takes the measured offset and both attenuations, and shows the DNL that they give together with the capacitor and ratio errors.
+The next stage's model takes the measured offset and both attenuations, and shows the DNL that they give together with the capacitor and ratio errors.
 
 ## Design history
 
-The first run of the bench with mismatch gave a sigma of 868 uV (16 samples at tt, schematic), with single samples past 2 mV. Deliberate 2.5% width changes of one device at a time showed where it came from. A change in the first preamplifier moved the trip point by less than the 0.13 mV step, as expected of a stored offset, and so did a change in the latch's input pair. The same change in the second preamplifier moved it by 920 uV. The second preamplifier's gates form a capacitive divider with the 200 fF storage capacitors, so a larger input pair (40/1 um was tried) lowers its own offset but also divides the stored signal, and the residual got no better.
+The first run of the bench with mismatch (first stage with the bleed of comparator-first-stage-gain.md) gave a sigma of 868 uV (16 samples at tt, schematic), with single samples past 2 mV. Deliberate 2.5% width changes of one device at a time showed where it came from. A change in the first preamplifier moved the trip point by less than the 0.13 mV step, as expected of a stored offset, and so did a change in the latch's input pair. The same change in the second preamplifier moved it by 920 uV. The second preamplifier's gates form a capacitive divider with the 200 fF storage capacitors, so a larger input pair (40/1 um was tried) lowers its own offset but also divides the stored signal, and the residual got no better.
 
 | Step | Change | Sigma (uV) | Largest of 16 (uV) |
 |---|---|---|---|
-| 1 | first cut | 868 | 2116 |
-| 2 | latch input pair 16/0.52 um | 607 | 1722 |
-| 3 | latch cross-coupled pairs 4/0.26 um, second preamplifier 40/1 um | 453 | 774 |
-| 4 | second preamplifier 28/0.7 um, wire estimates added | 429 | 676 |
+| 1 | first-cut latch and second preamplifier, first-stage bleed (gain 6.8) | 868 | 2116 |
+| 2 | as 1, latch input pair 16/0.52 um | 607 | 1722 |
+| 3 | as 2, latch cross-coupled pairs 4/0.26 um, second preamplifier 40/1 um | 453 | 774 |
+| 4 | as 3, second preamplifier 28/0.7 um, wire estimates added | 429 | 676 |
+| 5 | as 4, bleed taken out (gain 5.3) | 492 | 1170 |
 
-The comparator bench still makes no wrong decision at the four corners, and the latch decides within 1.14 ns at ss_cold and 1.16 ns at ss_hot, against 0.88 and 0.82 ns before the latch grew. A lower residual needs a larger storage capacitor with a faster first stage, because the divider and the first-stage gain set it together.
+The comparator bench still makes no wrong decision at the four corners, and the latch decides within 1.14 ns at ss_cold and 1.16 ns at ss_hot, against 0.88 and 0.82 ns before the latch grew. The bleed had to come out again (comparator-first-stage-gain.md), and without it two of the 16 samples miss the row, which stays in signoff/pending with three recorded attempts. A lower residual needs more first-stage gain or a larger storage capacitor with a faster first stage, because the divider and the first-stage gain set it together.
