@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l22 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l23 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {cross-coupled PMOS, 4 um at 0.26 um: regenerates within 1.1 ns at ss_cold} 40 -160 0 0 0.2 0.2 {}
+T {cross-coupled PMOS, 4 um at 0.26 um: regenerates within 1.2 ns at ss_hot} 40 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M7 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l26 sig_type=std_logic lab=an}

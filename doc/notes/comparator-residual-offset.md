@@ -23,4 +23,4 @@ The first run of the bench with mismatch (first stage with the bleed of comparat
 | 4 | as 3, second preamplifier 28/0.7 um, wire estimates added | 429 | 676 |
 | 5 | as 4, bleed taken out (gain 5.3) | 492 | 1170 |
 
-The comparator bench still makes no wrong decision at the four corners, and the latch decides within 1.14 ns at ss_cold and 1.16 ns at ss_hot, against 0.88 and 0.82 ns before the latch grew. The bleed had to come out again (comparator-first-stage-gain.md), and without it two of the 16 samples miss the row, which stays in signoff/pending with three recorded attempts. A lower residual needs more first-stage gain or a larger storage capacitor with a faster first stage, because the divider and the first-stage gain set it together.
+With the final sizes (step 5), the comparator bench still makes no wrong decision at the four corners, and the latch decides within 1.12 ns at ss_cold and 1.18 ns at ss_hot, against 0.88 and 0.82 ns before the latch grew (`signoff sim signoff/hingeref_sar.toml comparator --corner tt,ss_cold,ss_hot,ff_hot`, schematic). The bleed had to come out again (comparator-first-stage-gain.md), and without it two of the 16 samples miss the row, which stays in signoff/pending with three recorded attempts. A lower residual needs more first-stage gain or a larger storage capacitor with a faster first stage, because the divider and the first-stage gain set it together.

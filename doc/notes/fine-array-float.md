@@ -44,3 +44,15 @@ Schematic runs, with the real bias, reference and fine_driver. fine_settle is `s
 The old fine_settle bench, with the arrays connected through a coarse step, read 0.13, 0.28, 0.33 and 0.079 LSB. The largest part now is the reconnection at ss_hot, where the buffers are slowest. The sampling bench scores the first fine trial against the settled references, so its trial 6 error carries the reconnection and the capture together. The coarse trial errors far from the threshold (trials 1 and 2, up to -0.23 LSB at ss_cold) come from the linear attenuation that the bench fits, because the parasitic capacitance of the floating plates is not linear. At the threshold the floating plates are back at their captured level, so the decision does not see it, and trial 5, which is 0.65 LSB from its threshold, reads within 0.03 LSB.
 
 The ramp bench at tt (`signoff sim signoff/hingeref_sar.toml ramp --corner tt -j 1`) converted 128, 256, 341, 513, 682 and 769 against the expected 129, 257, 341, 513, 682 and 769, an error of 1 LSB, which meets both ramp rows at tt. The first cut gave 257 for the second point.
+
+## With the drawn array and the new reference
+
+The table above was made before the array was drawn and before the buffers were folded. With the extracted array, the replica-biased buffers and every wire estimate in place, the same benches (`signoff sim signoff/hingeref_sar.toml fine_settle sampling --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/run-fs`) give:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| fine_settle residue_lsb (row, at most 0.1) | 0.064 | 0.059 | 0.097 | 0.161 |
+| sampling float_offset_lsb | +0.186 | +0.147 | +0.222 | +0.361 |
+| sampling fine_tau_ps (row, at most 500) | 73.9 | 280.7 | 211.1 | 53.4 |
+
+The capture offset changed sign and grew. The dummies were sized at 9/16 on the schematic array, while the extracted fine nets carry about 191 fF more to ground (doc/notes/cdac-layout.md), so the share of channel charge that stays on a plate is different. At ff_hot the ramp bench converted the three inputs below mid-scale one code low (128, 256 and 340 against 129, 257 and 341), which is this offset on top of the reference gain error. The dummy ratio has not been set again on the extracted array yet, and fine_settle misses its row at ff_hot (runs/attempts/fine_settle-2.md).
