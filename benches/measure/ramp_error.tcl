@@ -12,26 +12,13 @@ proc ramp::expected_code {vin vrefp vrefn} {
     return [expr {min(max($code, 0), 1023)}]
 }
 
-# Lines of "frame input_v code valid"; comments start with *
-proc ramp::read_samples {path} {
-    if {![file readable $path]} {
-        error "no ramp samples at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+source [file join [file dirname [info script]] records.tcl]
 
+# Lines of "frame input_v code valid"
+proc ramp::read_samples {path} {
     set samples {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[llength $line] != 4} {
-            error "line $number of $path is not 'frame input_v code valid': $line"
-        }
+    foreach record [records::load $path "ramp samples" {frame input_v code valid}] {
+        lassign $record number line
         lassign $line frame vin code valid
         if {![string is integer -strict $frame] || ![string is double -strict $vin]
                 || ![string is double -strict $code] || ![string is double -strict $valid]} {

@@ -1,26 +1,13 @@
 # Comparator trip point from a rising input ramp, one decision a trial
 namespace eval trip {}
 
-# Lines of "trial input_mv decision"; comments start with *
-proc trip::read_trials {path} {
-    if {![file readable $path]} {
-        error "no trials at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+source [file join [file dirname [info script]] records.tcl]
 
+# Lines of "trial input_mv decision"
+proc trip::read_trials {path} {
     set trials {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[llength $line] != 3} {
-            error "line $number of $path is not 'trial input_mv decision': $line"
-        }
+    foreach record [records::load $path trials {trial input_mv decision}] {
+        lassign $record number line
         lassign $line trial input decision
         if {![string is integer -strict $trial] || ![string is double -strict $input]
                 || ![string is double -strict $decision]} {
