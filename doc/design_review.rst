@@ -139,7 +139,9 @@ extracted once it was drawn).
      - The ``trial_timing`` bench showed that the coarse trials' top plate had not settled to
        0.3 mV within the whole 7.8 ns high phase at ss_hot, because the fine arrays followed the
        kicked fine reference. The floating fine array removes that tail (C4). With a 45% high
-       phase at ss_hot the coarse trials now settle in 3.9 ns, the fine trials in 5.5 ns, the
-       preamplifier holds the right sign after 3.4 ns and the latch decides in 1.0 ns.
+       phase (7.0 ns) the coarse trials now settle in 3.9 ns, the fine trials in 5.4 ns at
+       ss_hot and 5.6 ns at ss_cold, the preamplifier holds the right sign after 3.3 and 3.5 ns,
+       and the latch decides in 1.0 and 1.1 ns. The ramp converts all six points exactly at
+       both corners with that clock.
      - ``trial_timing`` and the ramp with a 45% high phase at ss_hot and ss_cold, recorded in
        ``runs/crossings/results.txt``.
