@@ -34,7 +34,7 @@ The DAC uses the scaled-reference technique. Each side has a coarse array of 32 
 
 ## Results
 
-Every figure below comes from a `signoff sim` run of the named bench on commit 336cfdd, with the leaf cells as schematics and the capacitor array extracted from its layout wherever a bench holds it (marked E). S marks a run without the array. The run folders are under `build/` and are not committed. `.ci/run` repeats all of it in one `signoff run` of each configuration.
+Every figure below comes from a `signoff sim` run of the named bench on the circuits of commit 336cfdd, with the leaf cells as schematics and the capacitor array extracted from its layout wherever a bench holds it (marked E). S marks a run without the array. The run folders (named in the table) are under `build/` and are not committed. A fresh-clone `.ci/run` of commit 296fd13 (the same circuits) ended SIGNOFF OPEN on both configurations and gave the same worst-corner figure for every row that it judges.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, view |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ On a fresh machine, these two commands do all the set-up themselves:
     make ramp-tt     # builds the netlists, the layout, the RTL image and the kit-cell logic, then runs the ramp bench at tt
     make test        # the tcltest suite of the measurement scripts
 
-`bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests and the array check, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage.
+`bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests and the array check, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage. In that fresh-clone run the sign-off stage took 1050 s on 8 cores, with `make crossings` running beside it.
 
 Three longer runs stay out of CI, and their output is committed:
 
