@@ -23,7 +23,7 @@ Top-plate charge is conserved, so the final level does not depend on the floatin
 - Attenuation in the coarse trials rises from about 0.44 to 0.63 to 0.68, so a full-scale input moves each top plate about 0.27 V in the first trial instead of about 0.19 V. At ss_cold the top plate goes 12 mV above the 1.08 V supply. That forward-biases the drain of the top switch into its n-well by 12 mV and leaves its channel 12 mV past off against a threshold near 0.45 V, so neither conducts anything that counts in 80 ns. Once cdac drops its own 150 fF of wiring estimate (the benches add 150 fF a side on top of it for now), the attenuation rises by about 9% and the excursion by about 25 mV, to about 35 mV above the supply at ss_cold, which is still far from conduction. The comparator input sees ±0.27 V a side in the first trial.
 - The floating plates swing with the top plates, between 0.29 and 0.84 V over the corners, so every transmission gate stays off and no junction comes near forward bias.
 - The capture samples kT/C noise on the floating plates, which the fine trials see and the coarse ones do not. By hand, that is about 90 uV rms referred to the input at 85 C (the 33 fine units on each side, 1.25 pF), against the 606 uV of the noise budget. This is an estimate; ngspice has no transient noise here.
-- Each group gains two NANDs, an inverter and two dummies, and the driver has a four-inverter chain for the dummy gates. The power bench at tt reads 0.686 mW.
+- Each group gains two NANDs, an inverter and two dummies, and the driver has a four-inverter chain for the dummy gates. The power bench at tt read 0.686 mW at that point, before the reference buffers were folded (the converter now reads 0.810 mW, see the README).
 
 ## Results
 
@@ -43,7 +43,7 @@ Schematic runs, with the real bias, reference and fine_driver. fine_settle is `s
 
 The old fine_settle bench, with the arrays connected through a coarse step, read 0.13, 0.28, 0.33 and 0.079 LSB. The largest part now is the reconnection at ss_hot, where the buffers are slowest. The sampling bench scores the first fine trial against the settled references, so its trial 6 error carries the reconnection and the capture together. The coarse trial errors far from the threshold (trials 1 and 2, up to -0.23 LSB at ss_cold) come from the linear attenuation that the bench fits, because the parasitic capacitance of the floating plates is not linear. At the threshold the floating plates are back at their captured level, so the decision does not see it, and trial 5, which is 0.65 LSB from its threshold, reads within 0.03 LSB.
 
-The ramp bench at tt (`signoff sim signoff/hingeref_sar.toml ramp --corner tt -j 1`) converted 128, 256, 341, 513, 682 and 769 against the expected 129, 257, 341, 513, 682 and 769, an error of 1 LSB, which meets both ramp rows at tt. The first cut gave 257 for the second point.
+Before the array was drawn and the buffers folded, the ramp bench at tt (`signoff sim signoff/hingeref_sar.toml ramp --corner tt -j 1`) converted 128, 256, 341, 513, 682 and 769 against the expected 129, 257, 341, 513, 682 and 769, an error of 1 LSB, which meets both ramp rows at tt. The first cut gave 257 for the second point.
 
 ## With the drawn array and the new reference
 
@@ -55,4 +55,4 @@ The table above was made before the array was drawn and before the buffers were 
 | sampling float_offset_lsb | +0.186 | +0.147 | +0.222 | +0.361 |
 | sampling fine_tau_ps (row, at most 500) | 73.9 | 280.7 | 211.1 | 53.4 |
 
-The capture offset changed sign and grew. The dummies were sized at 9/16 on the schematic array, while the extracted fine nets carry about 191 fF more to ground (doc/notes/cdac-layout.md), so the share of channel charge that stays on a plate is different. At ff_hot the ramp bench converted the three inputs below mid-scale one code low (128, 256 and 340 against 129, 257 and 341), which is this offset on top of the reference gain error. The dummy ratio has not been set again on the extracted array yet, and fine_settle misses its row at ff_hot (runs/attempts/fine_settle-2.md).
+The capture offset changed sign and grew. The dummies were sized at 9/16 on the schematic array, while the extracted fine nets carry about 191 fF more to ground (doc/notes/cdac-layout.md), so the share of channel charge that stays on a plate is different. At ff_hot the ramp bench converted the three inputs below mid-scale one code low (128, 256 and 340 against 129, 257 and 341), which is this offset on top of the reference gain error. At tt, ss_cold and ss_hot the ramp bench now converts all six inputs exactly (`signoff sim signoff/hingeref_sar.toml ramp --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/run-ramp2`). The dummy ratio has not been set again on the extracted array yet, and fine_settle misses its row at ff_hot (runs/attempts/fine_settle-2.md).

@@ -17,4 +17,4 @@ The fine arrays now float from the last tracking cycle through the five coarse t
 | ss_hot | 0.090 | 0.012 | 0.090 |
 | ff_hot | 0.046 | 0.046 | 0.037 |
 
-These are schematic runs of `signoff sim signoff/hingeref_sar.toml fine_settle --corner tt,ss_cold,ss_hot,ff_hot -j 2`. The row holds at every corner, with the least margin at ss_hot, where the reconnection recovers at the buffers' pace. The slow path through the ladder ends that the cause above suspects was not separated by a run, and with the kick gone it no longer needs to be. The sampling bench, now on the real reference, reads the first fine trial within 0.16 LSB at every corner.
+These are schematic runs of `signoff sim signoff/hingeref_sar.toml fine_settle --corner tt,ss_cold,ss_hot,ff_hot -j 2`, made before the array was drawn and the buffers were folded. With both, the row is missed at ff_hot (0.161 LSB, see fine-array-float.md and runs/attempts/fine_settle-2.md). In those earlier runs the row held at every corner, with the least margin at ss_hot, where the reconnection recovers at the buffers' pace. The slow path through the ladder ends that the cause above suspects was not separated by a run, and with the kick gone it no longer needs to be. In the same earlier runs the sampling bench, on the real reference, read the first fine trial within 0.16 LSB at every corner.
