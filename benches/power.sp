@@ -7,21 +7,14 @@
 
 .option method=gear reltol=1e-4
 
-* Clock and frame
-.param tclk=15.625n
-.param tframe={16*tclk}
-.param tedge=4n
-.param trst=12n
-.param tsample0={tedge+5*tclk}
-.csparam supply={vdd}
+* High phase of the clock, as a share of its period
+.param duty=0.5
+.include benches/converter_harness.inc
 
 * Input: frame 0 warms up, frames 1 and 2 are averaged
-.param lsb={1.6/1024}
 .param vd0=0
 .param vd1={341.5*lsb-0.8}
 .param vd2={682.5*lsb-0.8}
-.param vcmi=0.6
-.param tstep=2n
 .param tc1={tsample0+1*tframe-160n}
 .param tc2={tsample0+2*tframe-160n}
 
@@ -31,15 +24,6 @@
 .csparam window_start={tstart}
 .csparam window_stop={tstop}
 
-* Supply and bench reference, each through its source impedance
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 0.5
-vground vss 0 0
-vrefp_src vrefp_src 0 {vrefp}
-rrefp vrefp_src vrefp 10
-vrefn_src vrefn_src 0 {vrefn}
-rrefn vrefn_src vrefn 10
-
 * Input, 50 Ohm a side with 2 ns steps
 vinp_src vinp_src 0 pwl(0 {vcmi+vd0/2}
 + {tc1} {vcmi+vd0/2} {tc1+tstep} {vcmi+vd1/2}
@@ -47,18 +31,6 @@ vinp_src vinp_src 0 pwl(0 {vcmi+vd0/2}
 vinn_src vinn_src 0 pwl(0 {vcmi-vd0/2}
 + {tc1} {vcmi-vd0/2} {tc1+tstep} {vcmi-vd1/2}
 + {tc2} {vcmi-vd1/2} {tc2+tstep} {vcmi-vd2/2})
-rinp vinp_src vinp 50
-rinn vinn_src vinn 50
-
-* Clock through 50 Ohm with 100 ps edges, reset and test mode from the tester
-vclk_src clk_src 0 pulse(0 {vdd} {tedge} 100p 100p {tclk/2-100p} {tclk})
-rclk clk_src clk 50
-vrst_src rst_src 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
-rrst rst_src rst_n 50
-rtest test_mode vss 1k
-
-xdut vdd vss vrefp vrefn vinp vinn clk rst_n test_mode
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid test_bit test_phase hingeref_sar
 
 .save v(vdd_src) v(vrefp_src) v(vrefn_src) i(vsupply) i(vrefp_src) i(vrefn_src)
 + v(xdut.sample) v(valid) v(vinp) v(vinn)

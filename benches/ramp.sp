@@ -12,20 +12,12 @@
 * 1 TOhm to ground to give the operating point a path (tau of seconds on these nodes).
 .option rshunt=1e12
 
-* Clock and frame
-.param tclk=15.625n
+* High phase of the clock, as a share of its period
 .param duty=0.5
-.param tframe={16*tclk}
-.param tedge=4n
-.param trst=12n
-.param tsample0={tedge+5*tclk}
-.csparam supply={vdd}
-.csparam vrefp_bench={vrefp}
-.csparam vrefn_bench={vrefn}
+.include benches/converter_harness.inc
 
 * Ramp: frame 0 warms up at mid-scale, frames 1 to 6 are scored. Each scored input sits
 * half an LSB above the edge of its last trial, so a trial error of half an LSB moves a code.
-.param lsb={1.6/1024}
 .param vd0=0
 .param vd1={129.5*lsb-0.8}
 .param vd2={257.5*lsb-0.8}
@@ -33,8 +25,6 @@
 .param vd4={513.5*lsb-0.8}
 .param vd5={682.5*lsb-0.8}
 .param vd6={769.5*lsb-0.8}
-.param vcmi=0.6
-.param tstep=2n
 
 * Each new value arrives during the previous frame's trials
 .param tc1={tsample0+1*tframe-160n}
@@ -43,15 +33,6 @@
 .param tc4={tsample0+4*tframe-160n}
 .param tc5={tsample0+5*tframe-160n}
 .param tc6={tsample0+6*tframe-160n}
-
-* Supply and bench reference, each through its source impedance
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 0.5
-vground vss 0 0
-vrefp_src vrefp_src 0 {vrefp}
-rrefp vrefp_src vrefp 10
-vrefn_src vrefn_src 0 {vrefn}
-rrefn vrefn_src vrefn 10
 
 * Input, 50 Ohm a side with 2 ns steps
 vinp_src vinp_src 0 pwl(0 {vcmi+vd0/2}
@@ -68,19 +49,6 @@ vinn_src vinn_src 0 pwl(0 {vcmi-vd0/2}
 + {tc4} {vcmi-vd3/2} {tc4+tstep} {vcmi-vd4/2}
 + {tc5} {vcmi-vd4/2} {tc5+tstep} {vcmi-vd5/2}
 + {tc6} {vcmi-vd5/2} {tc6+tstep} {vcmi-vd6/2})
-rinp vinp_src vinp 50
-rinn vinn_src vinn 50
-
-* Clock through 50 Ohm with 100 ps edges and a high phase of duty*tclk, reset and test
-* mode from the tester
-vclk_src clk_src 0 pulse(0 {vdd} {tedge} 100p 100p {duty*tclk-100p} {tclk})
-rclk clk_src clk 50
-vrst_src rst_src 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
-rrst rst_src rst_n 50
-rtest test_mode vss 1k
-
-xdut vdd vss vrefp vrefn vinp vinn clk rst_n test_mode
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid test_bit test_phase hingeref_sar
 
 .save v(vinp) v(vinn) v(vrefp) v(vrefn) v(xdut.sample) v(valid)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

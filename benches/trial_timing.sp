@@ -12,38 +12,19 @@
 * 1 TOhm to ground to give the operating point a path (tau of seconds on these nodes).
 .option rshunt=1e12
 
-* Clock and frame
-.param tclk=15.625n
+* High phase of the clock, as a share of its period
 .param duty=0.5
-.param tframe={16*tclk}
-.param tedge=4n
-.param trst=12n
-.param tsample0={tedge+5*tclk}
-.csparam supply={vdd}
-.csparam vrefp_bench={vrefp}
-.csparam vrefn_bench={vrefn}
+.include benches/converter_harness.inc
 
 * Frame 0 warms up at mid-scale. Frame 1 sits near mid-scale, so the comparator sees
 * small residues right after the large early steps, and frame 2 keeps alternate bits.
-.param lsb={1.6/1024}
 .param vd0=0
 .param vd1={513.5*lsb-0.8}
 .param vd2={341.5*lsb-0.8}
-.param vcmi=0.6
-.param tstep=2n
 .param tc1={tsample0+1*tframe-160n}
 .param tc2={tsample0+2*tframe-160n}
 .csparam tclk_c={tclk}
 .csparam duty_c={duty}
-
-* Supply and bench reference, each through its source impedance
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 0.5
-vground vss 0 0
-vrefp_src vrefp_src 0 {vrefp}
-rrefp vrefp_src vrefp 10
-vrefn_src vrefn_src 0 {vrefn}
-rrefn vrefn_src vrefn 10
 
 * Input, 50 Ohm a side with 2 ns steps
 vinp_src vinp_src 0 pwl(0 {vcmi+vd0/2}
@@ -52,19 +33,6 @@ vinp_src vinp_src 0 pwl(0 {vcmi+vd0/2}
 vinn_src vinn_src 0 pwl(0 {vcmi-vd0/2}
 + {tc1} {vcmi-vd0/2} {tc1+tstep} {vcmi-vd1/2}
 + {tc2} {vcmi-vd1/2} {tc2+tstep} {vcmi-vd2/2})
-rinp vinp_src vinp 50
-rinn vinn_src vinn 50
-
-* Clock through 50 Ohm with 100 ps edges and a high phase of duty*tclk, reset and test
-* mode from the tester
-vclk_src clk_src 0 pulse(0 {vdd} {tedge} 100p 100p {duty*tclk-100p} {tclk})
-rclk clk_src clk 50
-vrst_src rst_src 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
-rrst rst_src rst_n 50
-rtest test_mode vss 1k
-
-xdut vdd vss vrefp vrefn vinp vinn clk rst_n test_mode
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid test_bit test_phase hingeref_sar
 
 .save v(vdd) v(clk) v(xdut.sample) v(xdut.top_p) v(xdut.top_n)
 + v(xdut.xcomparator.p2p) v(xdut.xcomparator.p2n) v(xdut.xcomparator.sap) v(xdut.xcomparator.san)

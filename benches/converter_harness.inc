@@ -1,0 +1,40 @@
+* Clock, supply, bench reference and converter for the whole-converter benches
+
+* Clock and frame
+.param tclk=15.625n
+.param tframe={16*tclk}
+.param tedge=4n
+.param trst=12n
+.param tsample0={tedge+5*tclk}
+.csparam supply={vdd}
+.csparam vrefp_bench={vrefp}
+.csparam vrefn_bench={vrefn}
+
+* Input levels
+.param lsb={1.6/1024}
+.param vcmi=0.6
+.param tstep=2n
+
+* Supply and bench reference, each through its source impedance
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 0.5
+vground vss 0 0
+vrefp_src vrefp_src 0 {vrefp}
+rrefp vrefp_src vrefp 10
+vrefn_src vrefn_src 0 {vrefn}
+rrefn vrefn_src vrefn 10
+
+* Input sources vinp_src and vinn_src come from the bench, 50 Ohm a side
+rinp vinp_src vinp 50
+rinn vinn_src vinn 50
+
+* Clock through 50 Ohm with 100 ps edges and a high phase of duty*tclk, reset and test
+* mode from the tester
+vclk_src clk_src 0 pulse(0 {vdd} {tedge} 100p 100p {duty*tclk-100p} {tclk})
+rclk clk_src clk 50
+vrst_src rst_src 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
+rrst rst_src rst_n 50
+rtest test_mode vss 1k
+
+xdut vdd vss vrefp vrefn vinp vinn clk rst_n test_mode
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid test_bit test_phase hingeref_sar
