@@ -35,7 +35,7 @@ xfine_n vdd vss vfp vfn fine_n4 fine_n3 fine_n2 fine_n1 fine_n0 fine_n5 fine_en
 + fn16 fn8 fn4 fn2 fn1 fnt fine_driver
 
 * Comparator
-xcomparator vdd vss top_p top_n clk comp_en sample vcm vbn dec comparator
+xcomparator vdd vss top_p top_n clk comp_en sample vcm vbn vbp dec comparator
 
 * Conversion logic
 xlogic vdd vss clk rst_n test_mode dec sample comp_en

@@ -11,6 +11,7 @@ C {devices/ipin.sym} -600 -310 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -600 -280 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -600 -250 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -600 -220 0 0 {name=p7 lab=vbn}
+C {devices/ipin.sym} -600 -190 0 0 {name=p8 lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.25u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
@@ -28,11 +29,11 @@ C {devices/lab_pin.sym} 130 200 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 170 230 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 200 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {16 units, 160 uA, noise is set by the capacitors} 190 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -200 0 0 {name=R1 w=2e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -200 0 0 {name=R1 w=2e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l14 sig_type=std_logic lab=outn}
-T {5.2 kOhm, output near 0.63 V at 1.08 V} 60 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=R2 w=2e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {9.4 kOhm carrying the 33 uA a side left after the bleed at tt, output near 0.68 V at ff, 1.08 V, 85 C} 60 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=R2 w=2e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l16 sig_type=std_logic lab=outp}
 C {devices/capa.sym} 600 -100 0 0 {name=C1 m=1 value=8f}
@@ -49,3 +50,14 @@ T {about Cgd, cancels the Miller share of the input capacitance} 40 490 0 0 0.2 
 C {sg13g2_pr/cap_cmim.sym} 300 450 0 0 {name=C6 model=cap_cmim w=3.8e-6 l=3.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 420 0 1 {name=l23 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 300 480 0 1 {name=l24 sig_type=std_logic lab=outn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M4 l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l26 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l27 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {Five units of the bias cell's vbp diode bleed 50 of the 84 uA a side past the load, a fixed share of the tail at every corner. The load can then be larger for the same drop.} 640 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M5 l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l30 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l31 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 920 200 0 1 {name=l32 sig_type=std_logic lab=vdd}
