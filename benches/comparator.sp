@@ -25,51 +25,64 @@ rclk clk_src clk 200
 vsample sample_src 0 pwl(0 {vdd} {5*period+edge} {vdd} {5*period+2*edge} 0
 + {15*period+edge} 0 {15*period+2*edge} {vdd} {21*period+edge} {vdd} {21*period+2*edge} 0)
 rsample sample_src sample 200
-vsample_n sample_n_src 0 pwl(0 0 {5*period+edge} 0 {5*period+2*edge} {vdd}
-+ {15*period+edge} {vdd} {15*period+2*edge} 0 {21*period+edge} 0 {21*period+2*edge} {vdd})
-rsample_n sample_n_src sample_n 200
 ven comp_en_src 0 pwl(0 0 {5*period+edge} 0 {5*period+2*edge} {vdd}
 + {15*period+edge} {vdd} {15*period+2*edge} 0 {21*period+edge} 0 {21*period+2*edge} {vdd}
 + {31*period+edge} {vdd} {31*period+2*edge} 0)
 ren comp_en_src comp_en 200
 
-* Bottom plates of the two arrays, driven through 100 Ohm. The trials of the first
-* frame put +200, -0.2, +0.2, -5, +5, -100, +0.2, +100, -0.2 and +0.73 mV between the
-* top plates, each 0.2 ns after its rising edge, and the second frame the same with
-* the signs swapped, so every small input follows a large one of the other sign.
-vbottom_p bottom_p_src 0 pwl(
-+ 0n 0.6 78.32n 0.6 78.42n 0.7 93.95n 0.7 94.05n 0.5999 109.6n 0.5999
-+ 109.7n 0.6001 125.2n 0.6001 125.3n 0.5975 140.8n 0.5975 140.9n 0.6025
-+ 156.4n 0.6025 156.5n 0.55 172.1n 0.55 172.2n 0.6001 187.7n 0.6001
-+ 187.8n 0.65 203.3n 0.65 203.4n 0.5999 218.9n 0.5999 219n 0.600365
-+ 234.6n 0.600365 234.7n 0.6 328.3n 0.6 328.4n 0.5 343.9n 0.5 344.1n 0.6001
-+ 359.6n 0.6001 359.7n 0.5999 375.2n 0.5999 375.3n 0.6025 390.8n 0.6025
-+ 390.9n 0.5975 406.4n 0.5975 406.6n 0.65 422.1n 0.65 422.2n 0.5999
-+ 437.7n 0.5999 437.8n 0.55 453.3n 0.55 453.4n 0.6001 468.9n 0.6001
-+ 469n 0.599635 484.6n 0.599635 484.7n 0.6)
-vbottom_n bottom_n_src 0 pwl(
-+ 0n 0.6 78.32n 0.6 78.42n 0.5 93.95n 0.5 94.05n 0.6001 109.6n 0.6001
-+ 109.7n 0.5999 125.2n 0.5999 125.3n 0.6025 140.8n 0.6025 140.9n 0.5975
-+ 156.4n 0.5975 156.5n 0.65 172.1n 0.65 172.2n 0.5999 187.7n 0.5999
-+ 187.8n 0.55 203.3n 0.55 203.4n 0.6001 218.9n 0.6001 219n 0.599635
-+ 234.6n 0.599635 234.7n 0.6 328.3n 0.6 328.4n 0.7 343.9n 0.7 344.1n 0.5999
-+ 359.6n 0.5999 359.7n 0.6001 375.2n 0.6001 375.3n 0.5975 390.8n 0.5975
-+ 390.9n 0.6025 406.4n 0.6025 406.6n 0.55 422.1n 0.55 422.2n 0.6001
-+ 437.7n 0.6001 437.8n 0.65 453.3n 0.65 453.4n 0.5999 468.9n 0.5999
-+ 469n 0.600365 484.6n 0.600365 484.7n 0.6)
-rbottom_p bottom_p_src bottom_p 100
-rbottom_n bottom_n_src bottom_n 100
+* Both arrays held in the first fine trial at mid-scale from the IP's reference: coarse group
+* 16 at vrefp on P and at vrefn on N, the other coarse groups the other way, fine group 16 at
+* vfp on P and at vfn on N, the other fine groups the other way. The inputs ride on the 16 low
+* coarse units of P and the 16 high ones of N, through 100 Ohm. The two groups move the
+* top-plate difference by 0.225 V for each volt of their difference, so the trials of the
+* first frame put about +200, -0.2, +0.2, -5, +5, -100, +0.2, +100, -0.2 and +0.73 mV
+* between the top plates, each 0.2 ns after its rising edge, and the second frame the same
+* with the signs swapped. Every small input follows a large one of the other sign.
+vstim_p low_p_src vrefn pwl(0n 0 78.32n 0 78.42n 0.444444 93.95n 0.444444 94.05n -0.0004444
++ 109.6n -0.0004444 109.7n 0.0004444 125.2n 0.0004444 125.3n -0.0111111 140.8n -0.0111111
++ 140.9n 0.0111111 156.4n 0.0111111 156.5n -0.222222 172.1n -0.222222 172.2n 0.0004444
++ 187.7n 0.0004444 187.8n 0.222222 203.3n 0.222222 203.4n -0.0004444 218.9n -0.0004444
++ 219n 0.0016222 234.6n 0.0016222 234.7n 0 328.3n 0 328.4n -0.444444 343.9n -0.444444
++ 344.1n 0.0004444 359.6n 0.0004444 359.7n -0.0004444 375.2n -0.0004444 375.3n 0.0111111
++ 390.8n 0.0111111 390.9n -0.0111111 406.4n -0.0111111 406.6n 0.222222 422.1n 0.222222
++ 422.2n -0.0004444 437.7n -0.0004444 437.8n -0.222222 453.3n -0.222222 453.4n 0.0004444
++ 468.9n 0.0004444 469n -0.0016222 484.6n -0.0016222 484.7n 0)
+vstim_n high_n_src vrefp pwl(0n 0 78.32n 0 78.42n -0.444444 93.95n -0.444444
++ 94.05n 0.0004444 109.6n 0.0004444 109.7n -0.0004444 125.2n -0.0004444 125.3n 0.0111111
++ 140.8n 0.0111111 140.9n -0.0111111 156.4n -0.0111111 156.5n 0.222222 172.1n 0.222222
++ 172.2n -0.0004444 187.7n -0.0004444 187.8n -0.222222 203.3n -0.222222 203.4n 0.0004444
++ 218.9n 0.0004444 219n -0.0016222 234.6n -0.0016222 234.7n 0 328.3n 0 328.4n 0.444444
++ 343.9n 0.444444 344.1n -0.0004444 359.6n -0.0004444 359.7n 0.0004444 375.2n 0.0004444
++ 375.3n -0.0111111 390.8n -0.0111111 390.9n 0.0111111 406.4n 0.0111111 406.6n -0.222222
++ 422.1n -0.222222 422.2n 0.0004444 437.7n 0.0004444 437.8n 0.222222 453.3n 0.222222
++ 453.4n -0.0004444 468.9n -0.0004444 469n 0.0016222 484.6n 0.0016222 484.7n 0)
+rstim_p low_p_src low_p 100
+rstim_n high_n_src high_n 100
+xdac_p top_p vrefp low_p low_p low_p low_p low_p vfp vfn vfn vfn vfn vfn 0 cdac
+xdac_n top_n vrefn high_n high_n high_n high_n high_n vfn vfp vfp vfp vfp vfp 0 cdac
 
-* arrays of 2.6 pF and top switches to vcm while sample is high
-carray_p bottom_p top_p 2.6p
-carray_n bottom_n top_n 2.6p
+* Top plates reset to vcm while sample is high, by a 4/0.13 um PMOS instead of the top_switch
+* cell. After the 100 and 200 mV trials the cell's 20 um switch leaves the top-plate difference
+* 0.19 mV (ss_cold) to 0.33 mV (ss_hot) off, which turns the 0.2 mV inputs that follow
+* into inputs of the wrong sign. comparator_noise and comparator_offset hold the cell itself.
+vsample_n sample_n_src 0 pwl(0 0 {5*period+edge} 0 {5*period+2*edge} {vdd}
++ {15*period+edge} {vdd} {15*period+2*edge} 0 {21*period+edge} 0 {21*period+2*edge} {vdd})
+rsample_n sample_n_src sample_n 200
 xtop_p top_p sample_n vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xtop_n top_n sample_n vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* estimate of the top-plate wiring, 150 fF a side as in the converter top
+ctop_p top_p 0 150f
+ctop_n top_n 0 150f
 
 * comparator offset, +5 mV in the first frame and -5 mV in the second
 vinject inp top_p pwl(0 5m 234.6n 5m 234.7n -5m)
 
-xdut vdd 0 inp top_n clk comp_en sample vcm vbn dec comparator
+xdut vdd 0 inp top_n clk comp_en sample vcm vbn vbp dec comparator
+
+* Defined starting state for the operating point: the bias running and the SR latch holding
+* a 0, so the solver need not choose a state of either bistable loop itself.
+.nodeset v(vbn)=0.45 v(vbp)={vdd-0.6} v(xdut.xsr.q)=0 v(xdut.xsr.qb)={vdd}
 
 * logic register that takes each decision at the next rising edge
 vlogic logic_vdd 0 {vdd}

@@ -22,15 +22,34 @@ vclk clk 0 {vdd}
 ven comp_en 0 {vdd*(1-storing)}
 vsample sample 0 {vdd*storing}
 
-* arrays of 2.6 pF from driven bottom plates, top plates held near vcm
-vbottom_p bottom_p 0 dc 0 ac 0.5
-vbottom_n bottom_n 0 dc 0 ac 0.5 180
-carray_p bottom_p inp 2.6p
-carray_n bottom_n inn 2.6p
-rhold_p inp vcm 1g
-rhold_n inn vcm 1g
+* Both arrays held in the first fine trial at mid-scale: coarse group 16 at vrefp on P and
+* at vrefn on N, the other coarse groups the other way, fine group 16 at vfp on P and at vfn
+* on N, the other fine groups the other way. The AC input rides on the 16 low coarse units
+* of P and the 16 high ones of N, so every reference line feeds both top plates alike.
+xdac_p top_p vrefp low_p low_p low_p low_p low_p vfp vfn vfn vfn vfn vfn 0 cdac
+xdac_n top_n vrefn high_n high_n high_n high_n high_n vfn vfp vfp vfp vfp vfp 0 cdac
+vbottom_p low_p vrefn dc 0 ac 0.5
+vbottom_n high_n vrefp dc 0 ac 0.5 180
 
-xdut vdd 0 inp inn clk comp_en sample vcm vbn dec comparator
+* The top switches stay open in both phases. Their noise is frozen on the top plates at the
+* edge that also opens the storage switches, and the budget counts it as kT/C of sampling.
+* The 100 MOhm holds stand for the reset of every frame. They keep the top plates within a
+* few mV of vcm against the leakage of the open switches (about 60 pA at ff_hot), and add
+* a few uV of noise above 100 kHz.
+xtop_p vdd 0 0 top_p vcm top_switch
+xtop_n vdd 0 0 top_n vcm top_switch
+rhold_p top_p vcm 100meg
+rhold_n top_n vcm 100meg
+
+* estimate of the top-plate wiring, 150 fF a side as in the converter top
+ctop_p top_p 0 150f
+ctop_n top_n 0 150f
+
+* zero-volt probes for the comparator's input current
+vprobe_p top_p inp 0
+vprobe_n top_n inn 0
+
+xdut vdd 0 inp inn clk comp_en sample vcm vbn vbp dec comparator
 
 * The storage nodes return to vcm at the end of each storage phase. Without these,
 * gate leakage would set their DC level in the amplify phase.
@@ -49,7 +68,9 @@ noise v(xdut.p2p,xdut.p2n) vbottom_p dec 20 1e5 1e11
 set amplify_out = $&onoise_total
 ac lin 1 10meg 10meg
 let gain = abs(v(xdut.p2p) - v(xdut.p2n))/abs(v(inp) - v(inn))
-let capacitance = 1e15*2.6p*(abs(v(bottom_p))/abs(v(inp)) - 1)
+let capacitance = 1e15*abs(i(vprobe_p))/(2*pi*10meg*abs(v(inp)))
+let attenuation = abs(v(inp) - v(inn))/abs(v(low_p) - v(high_n))
+set attenuation = $&attenuation
 set amplify_gain = $&gain
 set input_ff = $&capacitance
 
@@ -67,6 +88,10 @@ let storage_c = @c.xdut.xstore.xc1.c1[capacitance]
 let first_tail_v = v(xdut.xpre1.tail)
 let first_output_v = v(xdut.p1p)
 let second_output_v = v(xdut.p2p)
+let first_tail_ua = 1e6*@n.xdut.xpre1.xm3.nsg13_lv_nmos[ids]
+let first_bleed_ua = -1e6*@n.xdut.xpre1.xm4.nsg13_lv_pmos[ids]
+let first_pair_vds = v(xdut.p1n) - v(xdut.xpre1.tail)
+let first_bleed_vsd = v(vdd) - v(xdut.p1n)
 
 * The storage-phase noise already holds the switches' kT/C. The 2kT/(C A1^2) term
 * is still added as budgeted, so input_uv is an upper bound.
@@ -78,8 +103,10 @@ let amplify_uv = 1e6*$amplify_out/amplify_gain
 let storage_uv = 1e6*$storage_out/first_gain
 let ktc_uv = 1e6*sqrt(2*1.380649e-23*kelvin/storage_c)/first_gain
 let input_uv = sqrt(amplify_uv^2 + storage_uv^2 + ktc_uv^2)
-print first_gain amplify_gain input_ff storage_ff
+let attenuation = $attenuation
+print first_gain amplify_gain input_ff storage_ff attenuation
 print first_tail_v first_output_v second_output_v
+print first_tail_ua first_bleed_ua first_pair_vds first_bleed_vsd
 print amplify_uv storage_uv ktc_uv input_uv
 echo "comparator noise is an estimate from .noise of the amplify and storage phases, referred to the input"
 .endc

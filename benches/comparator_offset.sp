@@ -9,8 +9,10 @@
 .param tstore={5*period}
 .param tend={(5+trials)*period}
 
-* ramp of the top-plate difference, about -3.1 to +3.1 mV over the trials
+* Ramp of the top-plate difference, about -3.2 to +3.2 mV over the trials. The two stimulus
+* groups below move the top-plate difference by 0.225 V for each volt of their difference.
 .param span=3.2m
+.param drive={span/0.225}
 
 * supply and the IP's own bias
 vsupply supply 0 {vdd}
@@ -30,26 +32,35 @@ vclk clk_src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclk clk_src clk 200
 vsample sample_src 0 pwl(0 {vdd} {tstore+edge} {vdd} {tstore+2*edge} 0)
 rsample sample_src sample 200
-vsample_n sample_n_src 0 pwl(0 0 {tstore+edge} 0 {tstore+2*edge} {vdd})
-rsample_n sample_n_src sample_n 200
 ven comp_en_src 0 pwl(0 0 {tstore+edge} 0 {tstore+2*edge} {vdd})
 ren comp_en_src comp_en 200
 
-* Bottom plates step to the start of the ramp once the top switches are open, so
-* the offset is stored at exactly zero input, then ramp in opposite directions.
+* Both arrays held in the first fine trial at mid-scale from the IP's reference: coarse group
+* 16 at vrefp on P and at vrefn on N, the other coarse groups the other way, fine group 16 at
+* vfp on P and at vfn on N, the other fine groups the other way. The ramp rides on the 16 low
+* coarse units of P and the 16 high ones of N, through 100 Ohm. It steps to its start once
+* the top switches are open, so the offset is stored at exactly zero input.
 .param tramp={tstore+period/4}
-vbottom_p bottom_p_src 0 pwl(0 0.6 {tramp} 0.6 {tramp+edge} {0.6-span/2} {tend} {0.6+span/2})
-vbottom_n bottom_n_src 0 pwl(0 0.6 {tramp} 0.6 {tramp+edge} {0.6+span/2} {tend} {0.6-span/2})
-rbottom_p bottom_p_src bottom_p 100
-rbottom_n bottom_n_src bottom_n 100
+vstim_p low_p_src vrefn pwl(0 0 {tramp} 0 {tramp+edge} {-drive/2} {tend} {drive/2})
+vstim_n high_n_src vrefp pwl(0 0 {tramp} 0 {tramp+edge} {drive/2} {tend} {-drive/2})
+rstim_p low_p_src low_p 100
+rstim_n high_n_src high_n 100
+xdac_p top_p vrefp low_p low_p low_p low_p low_p vfp vfn vfn vfn vfn vfn 0 cdac
+xdac_n top_n vrefn high_n high_n high_n high_n high_n vfn vfp vfp vfp vfp vfp 0 cdac
 
-* arrays of 2.6 pF and top switches to vcm while sample is high
-carray_p bottom_p top_p 2.6p
-carray_n bottom_n top_n 2.6p
-xtop_p top_p sample_n vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xtop_n top_n sample_n vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* top switches to vcm while sample is high
+xtop_p vdd 0 sample top_p vcm top_switch
+xtop_n vdd 0 sample top_n vcm top_switch
 
-xdut vdd 0 top_p top_n clk comp_en sample vcm vbn dec comparator
+* estimate of the top-plate wiring, 150 fF a side as in the converter top
+ctop_p top_p 0 150f
+ctop_n top_n 0 150f
+
+xdut vdd 0 top_p top_n clk comp_en sample vcm vbn vbp dec comparator
+
+* Defined starting state for the operating point: the bias running and the SR latch holding
+* a 0, so the solver need not choose a state of either bistable loop itself.
+.nodeset v(vbn)=0.45 v(vbp)={vdd-0.6} v(xdut.xsr.q)=0 v(xdut.xsr.qb)={vdd}
 
 .save v(dec) v(top_p) v(top_n) v(vdd)
 .tran 20p {tend}
