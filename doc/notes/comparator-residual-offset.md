@@ -1,6 +1,6 @@
 # Comparator residual offset after storage
 
-The output offset storage removes the first preamplifier's offset, but whatever sits behind the storage capacitors is only divided by the first stage's gain. The comparator_offset bench stores the offset at zero input, then ramps the top-plate difference from -3.1 to +3.1 mV over 48 trials (0.13 mV a trial) and takes the trip point halfway between the last 0 and the first 1. The figure is held as the project's row comparator_offset over 16 fixed-seed mismatch samples at tt.
+The output offset storage removes the first preamplifier's offset, but whatever sits behind the storage capacitors is only divided by the first stage's gain. The comparator_offset bench stores the offset at zero input, then ramps the top-plate difference from about -3.2 to +3.2 mV over 48 trials (0.13 mV a trial) through the array, with the top switches open and takes the trip point halfway between the last 0 and the first 1. The figure is held as the project's row comparator_offset over 16 fixed-seed mismatch samples at tt.
 
 ## Limit
 
@@ -22,5 +22,11 @@ The first run of the bench with mismatch (first stage with the bleed of comparat
 | 3 | as 2, latch cross-coupled pairs 4/0.26 um, second preamplifier 40/1 um | 453 | 774 |
 | 4 | as 3, second preamplifier 28/0.7 um, wire estimates added | 429 | 676 |
 | 5 | as 4, bleed taken out (gain 5.3) | 492 | 1170 |
+| 6 | as 5, bleed on the bias cell's vbp (gain 7.5), bench with the array and the top switches | 503 | 881 |
+| 7 | as 6, storage capacitors 400 fF | 381 | 613 |
 
-With the final sizes (step 5), the comparator bench still makes no wrong decision at the four corners, and the latch decides within 1.12 ns at ss_cold and 1.18 ns at ss_hot, against 0.88 and 0.82 ns before the latch grew (`signoff sim signoff/hingeref_sar.toml comparator --corner tt,ss_cold,ss_hot,ff_hot`, schematic). The bleed had to come out again (comparator-first-stage-gain.md), and without it two of the 16 samples miss the row, which stays in signoff/pending with three recorded attempts. A lower residual needs more first-stage gain or a larger storage capacitor with a faster first stage, because the divider and the first-stage gain set it together.
+With the sizes of step 5, the comparator bench still makes no wrong decision at the four corners, and the latch decides within 1.12 ns at ss_cold and 1.18 ns at ss_hot, against 0.88 and 0.82 ns before the latch grew (`signoff sim signoff/hingeref_sar.toml comparator --corner tt,ss_cold,ss_hot,ff_hot`, schematic). The bleed had to come out again then (comparator-first-stage-gain.md), and without it two of the 16 samples missed the row. A lower residual needs more first-stage gain or a larger storage capacitor with a faster first stage, because the divider and the first-stage gain set it together.
+
+Steps 6 and 7 come from `signoff sim signoff/hingeref_sar.toml comparator_offset --corner tt --samples 16 -j 1 --out build/run-a3-offset` and the same bench with 400 fF storage capacitors (`--out build/run-off-cs400`), schematic, with the extracted array in the bench (runs/attempts/comparator_offset-4.md and -5.md). The array and the top switches in the bench add devices ahead of the comparator in the netlist, so every sample draws a new set of mismatch values for the comparator, and steps 5 and 6 cannot be compared sample by sample. Step 6 still has two of 16 samples outside ±800 uV (-881 and 841 uV), so the row stays in signoff/pending.
+
+Doubling the storage capacitors to 400 fF divides the stored signal less, and step 7 meets the row on the same mismatch draws with 613 uV as the largest. It is not in the design. The comparator bench makes two wrong decisions at ss_cold with 400 fF, and the noise estimate also drops so far that the planted fault (the first preamplifier's loads at a quarter of their length) reads only 182 uV at ss_hot and no longer fails comparator_noise, although it still fails comparator_gain at every corner (2.1 to 2.5). With 300 fF it read 199 uV. The 200 fF design keeps the fault at 228 uV. Taking 400 fF would need the wrong decisions at ss_cold found and mended, and the fault entry in signoff/hingeref_sar.toml to name comparator_gain.
