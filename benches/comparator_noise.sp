@@ -89,7 +89,7 @@ let first_tail_v = v(xdut.xpre1.tail)
 let first_output_v = v(xdut.p1p)
 let second_output_v = v(xdut.p2p)
 let first_tail_ua = 1e6*@n.xdut.xpre1.xm3.nsg13_lv_nmos[ids]
-let first_bleed_ua = -1e6*@n.xdut.xpre1.xm4.nsg13_lv_pmos[ids]
+let first_bleed_ua = 1e6*@n.xdut.xpre1.xm4.nsg13_lv_pmos[ids]
 let first_pair_vds = v(xdut.p1n) - v(xdut.xpre1.tail)
 let first_bleed_vsd = v(vdd) - v(xdut.p1n)
 

@@ -4,7 +4,7 @@ Design: the pair and tail of attempt 1 (40/0.25 um, 160 uA on vbn), loads of 2 x
 
 Commands (schematic, on the IP's own bias and reference):
 
-- `signoff sim signoff/hingeref_sar.toml comparator comparator_noise --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out build/run-a3-final` (first_gain, input_uv)
+- `signoff sim signoff/hingeref_sar.toml comparator comparator_noise --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out build/run-a3-final` (first_gain, input_uv; `--out build/run-a3-noise` repeats it with the bench as committed, same figures)
 - `signoff sim signoff/hingeref_sar.toml comparator --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/run-a3-cmp` (the comparator bench as committed, with its nodesets; same figures)
 - `signoff sim runs/crossings/crossings.toml comparator_noise --corner ff_hot_low,ss_bcs_hot,ff_wcs_cold -j 1 --out build/run-a3-cross`
 - `signoff sim runs/crossings/crossings.toml comparator --corner ss_cold,ff_hot_low,ss_bcs_hot,ff_wcs_cold -j 1 --out build/run-a3-cmpcross`
@@ -31,6 +31,6 @@ The whole converter with this comparator (ramp bench, drawn array extracted, log
 | ss_hot | 129, 257, 341, 513, 682, 769 | 0 |
 | ff_hot | 128, 256, 340, 513, 682, 769 | 1 |
 
-These are the codes the first-cut stage gave (README, run-ramp2). At ff_hot the first three points come out one code low from the offset of the fine trials against the coarse ones (doc/notes/fine-array-float.md).
+These are the codes the first-cut stage gave (README, run-ramp2). With the clock's high phase at 45% (`signoff sim runs/crossings/crossings.toml ramp --corner ss_hot,ss_cold --at duty=0.45 -j 2 --out build/run-a3-duty45`) both corners still convert all six points exactly, although the larger load slows the first stage. At ff_hot the first three points come out one code low from the offset of the fine trials against the coarse ones (doc/notes/fine-array-float.md).
 
 The row is met at every corner and at the three crossings, with 6.36 as the lowest at a sign-off corner and 5.97 at the fast, hot, low-supply crossing (2.89 before). Taking the bleed's gate from the bias cell instead of a local mirror left the converter's operating point intact at ss_cold. At every corner the converter's operating point converges through ngspice's dynamic gmin stepping, without the transient fallback.
