@@ -31,6 +31,6 @@ The whole converter with this comparator (ramp bench, drawn array extracted, log
 | ss_hot | 129, 257, 341, 513, 682, 769 | 0 |
 | ff_hot | 128, 256, 340, 513, 682, 769 | 1 |
 
-These are the codes the first-cut stage gave (README, run-ramp2). With the clock's high phase at 45% (`signoff sim runs/crossings/crossings.toml ramp --corner ss_hot,ss_cold --at duty=0.45 -j 2 --out build/run-a3-duty45`) both corners still convert all six points exactly, although the larger load slows the first stage. At ff_hot the first three points come out one code low from the offset of the fine trials against the coarse ones (doc/notes/fine-array-float.md).
+These are the codes the first-cut stage gave (README, run-ramp2). With the clock's high phase at 45% (`signoff sim runs/crossings/crossings.toml ramp --corner ss_hot,ss_cold --at duty=0.45 -j 2 --out build/run-a3-duty45`) both corners still convert all six points exactly. At ff_hot the first three points come out one code low from the offset of the fine trials against the coarse ones (doc/notes/fine-array-float.md).
 
 The row is met at every corner and at the three crossings, with 6.36 as the lowest at a sign-off corner and 5.97 at the fast, hot, low-supply crossing (2.89 before). Taking the bleed's gate from the bias cell instead of a local mirror left the converter's operating point intact at ss_cold. At every corner the converter's operating point converges through ngspice's dynamic gmin stepping, without the transient fallback.
