@@ -14,11 +14,12 @@ rrefn refn_source vrefn 10
 xbias vdd 0 vbn vbp bias
 xref vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
 
-* comparator mirrors, 50 NMOS units on vbn, and one PMOS unit on vbp
+* comparator loads: the preamp1 and preamp2 tails on vbn (2 x 32/1 um), and the
+* two preamp1 bleeds on vbp (2 x 20/1 um)
 vnmos_meter vdd nmos_drain 0
-xnmos_mirror nmos_drain vbn 0 0 sg13_lv_nmos w=100u l=1u ng=50
+xnmos_mirror nmos_drain vbn 0 0 sg13_lv_nmos w=64u l=1u ng=32
 vpmos_meter pmos_drain 0 0
-xpmos_mirror pmos_drain vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xpmos_mirror pmos_drain vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=10
 
 * working point, started in the on state
 .nodeset v(vbn)=0.45 v(vbp)={vdd-0.6}
