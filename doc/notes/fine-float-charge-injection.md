@@ -13,6 +13,14 @@ Top-plate charge is conserved, so the final level does not depend on what the fl
 
 ## Fix
 
-The fine arrays now float one cycle before the sampling edge (the rising edge of cycle 4), while the top switch still holds the top plates at vcm and the reference is settled. Each group carries an NMOS and a PMOS dummy of 9/16 of its gate width, with both terminals on the plate, switched on a gate delay after the transmission gates are off, so that they take back the charge the gates left behind together with its 25 mV dependence. With the capture before the sampling edge, what is left of it moves the fine trials and not the coarse ones.
+The fine arrays now float one cycle before the sampling edge (the rising edge of cycle 4), while the top switch still holds the top plates at vcm and the reference is settled. Each group carries an NMOS and a PMOS dummy with both terminals on the plate, switched on a gate delay after the transmission gates are off, so that they take back the charge the gates left behind together with its 25 mV dependence. With the capture before the sampling edge, what is left of it moves the fine trials and not the coarse ones.
 
-In runs of the sampling bench at tt with the early float, the first fine trial read 2.3 LSB high without dummies, and 0.24, 0.01 and -0.22 LSB off with dummies of 0.5, 0.56 and 0.62 of the gate width, while the coarse trials stayed within 0.05 LSB. The remaining offset of the fine trials against the coarse ones over the corners is in `fine-array-float.md`.
+On the schematic array, in runs of the sampling bench at tt with the early float, the first fine trial read 2.3 LSB high without dummies, and 0.24, 0.01 and -0.22 LSB off with dummies of 0.5, 0.56 and 0.62 of the gate width, while the coarse trials stayed within 0.05 LSB. The extracted array has about 191 fF more on the fine nets, and there the dummies of 9/16 left `float_offset_lsb` at +0.15 to +0.36 LSB. They are now 10/16 of the gate width, which gives -0.10 to +0.06 LSB over the corners on the extracted array (`fine-array-float.md`).
+
+## Charge left on the taps
+
+With the extracted array, fine_settle missed its row at ff_hot (0.161 LSB). The span was 0.25 mV high at the latch instant after the reconnection whether the top plates stood a coarse unit above or below their level at the float, and it went on rising to 0.6 mV 12 ns later. The common mode of vfp and vfn fell by 113 mV when the arrays floated and rose by 32 mV when they reconnected (ff_hot, the deck of `--out build/run-base-ff`, extracted array).
+
+Only part of a gate's channel charge goes to the plate when it opens, and the rest goes to the tap it was on. The plate dummies take back the first part. Nothing took back the second, and at the reconnection the gates drew it from the taps again. The two buffers take such a common-mode step back at different rates, so it shows up in the span. It is largest at ff_hot, where the gates are driven hardest. Replacing the buffers by ideal followers brought the residue to 0.013 LSB, and plate dummies of 11/16 (capture offset near zero) left it at 0.163, so neither the capture offset nor the buffers' speed alone sets it.
+
+Each driver now has an NMOS and a PMOS dummy of 3/32 of the array's switch width on vfp_run and on vfn_run. The P array floats from vfn and the N array from vfp, so between them the taps get back what the gates leave. All dummy gates come from a NOR of `fine_en` and its copy two stages later, so the dummies turn on after the gates are off and turn off one stage after `fine_en` rises, before the NMOS gates conduct again. With that, fine_settle at ff_hot reads 0.085 LSB (`--out build/run-t3`, extracted array). Larger tap dummies took ff_hot lower still (0.045 LSB with 5/32) but raised the slow corners, where the common-mode step had partly cancelled the first fine trial's own residue (`runs/attempts/fine_settle-3.md`).
