@@ -39,11 +39,11 @@ Every figure here is from the extracted array, with the real bias, reference and
 | sampling attenuation in the coarse trials | 0.627 | 0.652 | 0.648 | 0.607 |
 | sampling top_high_v at full scale | 1.056 | 1.077 | 1.075 | 1.061 |
 
-fine_settle still misses its row at ss_hot. What is left there is the first fine trial itself: group 16 moves 25 mV on both sides, the span dips by about 5 mV, and vfp and vfn recover through ladder_fine and the 2 pF across them with 1.6 to 2 ns even with ideal buffers. With the reconnection moved one cycle earlier, that step alone left 0.092 LSB at ss_hot and 0.010 at ff_hot. The runs that separate it are in `runs/attempts/fine_settle-3.md`. Note that at the first fine trial itself the span does not move the decision, because 16 units of each side sit on each tap. A span error counts fully only in a trial with all fine bits clear or set, which is why the bench refers it to the input with the worst-case weight of 16.
+fine_settle still misses its row at ss_hot. What is left there is the first fine trial itself: group 16 moves 25 mV on both sides, the span dips by about 5 mV, and vfp and vfn recover through ladder_fine and the 2 pF across them with about 1.6 ns even with ideal buffers and about 2 ns with the real ones. With the reconnection moved one cycle earlier, that step alone left 0.092 LSB at ss_hot and 0.010 at ff_hot. The runs that separate it are in `runs/attempts/fine_settle-3.md`. Note that at the first fine trial itself the span does not move the decision, because 16 units of each side sit on each tap. A span error counts fully only in a trial with all fine bits clear or set, which is why the bench refers it to the input with the worst-case weight of 16.
 
 With this driver the ramp bench converts all six inputs exactly at every corner (129, 257, 341, 513, 682 and 769), whole converter on transistors with the extracted array. The runs were `signoff sim signoff/hingeref_sar.toml ramp --corner ff_hot -j 1 --out build/run-ramp-ff` and the same with `--corner tt,ss_cold,ss_hot -j 2 --out build/run-ramp-rest`, and they printed a reference gain error of -0.086, -0.082, -0.081 and -0.091% at tt, ss_cold, ss_hot and ff_hot.
 
-The float offset is the charge that the plate dummies leave on the floating plates, and it now stays within ±0.10 LSB. Its spread over the corners comes from the share of the gates' channel charge that goes to the plate, which moves with the gate edge against the switch's own time constant.
+The float offset is the charge that the plate dummies leave on the floating plates, and it now stays within ±0.10 LSB. Its spread over the corners most likely comes from the share of the gates' channel charge that goes to the plate, which moves with the gate edge against the switch's own time constant.
 
 ## Earlier figures
 

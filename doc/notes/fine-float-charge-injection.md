@@ -21,6 +21,6 @@ On the schematic array, in runs of the sampling bench at tt with the early float
 
 With the extracted array, fine_settle missed its row at ff_hot (0.161 LSB). The span was 0.25 mV high at the latch instant after the reconnection whether the top plates stood a coarse unit above or below their level at the float, and it went on rising to 0.6 mV 12 ns later. The common mode of vfp and vfn fell by 113 mV when the arrays floated and rose by 32 mV when they reconnected (ff_hot, the deck of `--out build/run-base-ff`, extracted array).
 
-Only part of a gate's channel charge goes to the plate when it opens, and the rest goes to the tap it was on. The plate dummies take back the first part. Nothing took back the second, and at the reconnection the gates drew it from the taps again. The two buffers take such a common-mode step back at different rates, so it shows up in the span. It is largest at ff_hot, where the gates are driven hardest. Replacing the buffers by ideal followers brought the residue to 0.013 LSB, and plate dummies of 11/16 (capture offset near zero) left it at 0.163, so neither the capture offset nor the buffers' speed alone sets it.
+Only part of a gate's channel charge goes to the plate when it opens, and the rest goes to the tap it was on. The plate dummies take back the first part. Nothing took back the second, and at the reconnection the gates drew it from the taps again. The two buffers take such a common-mode step back at different rates, so it shows up in the span. It is largest at ff_hot, where the gates are driven hardest. In ngspice runs on copies of that deck (`runs/attempts/fine_settle-3.md`), ideal followers in place of the buffers brought the residue to 0.013 LSB, while plate dummies of 11/16 (capture offset near zero) left it at 0.163. The charge on the taps sets it, and the buffers turn it into a span error.
 
 Each driver now has an NMOS and a PMOS dummy of 3/32 of the array's switch width on vfp_run and on vfn_run. The P array floats from vfn and the N array from vfp, so between them the taps get back what the gates leave. All dummy gates come from a NOR of `fine_en` and its copy two stages later, so the dummies turn on after the gates are off and turn off one stage after `fine_en` rises, before the NMOS gates conduct again. With that, fine_settle at ff_hot reads 0.085 LSB (`--out build/run-t3`, extracted array). With 2 um switch units and tap dummies of 5/32 (`--out build/run-t1`), ff_hot read 0.045 LSB but ss_hot rose to 0.121, because at the slow corners the common-mode step had partly cancelled the first fine trial's own residue (`runs/attempts/fine_settle-3.md`).
