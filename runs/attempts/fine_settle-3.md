@@ -70,4 +70,4 @@ The same change of the buffers on the deck of run-t3 at ss_hot (`build/run-t3/sp
 - The ff_hot miss came from the gates' channel charge on the taps, not from the capture offset or the buffers' speed alone. Tap dummies took it from 0.161 to 0.045 to 0.085 LSB, depending on their size and on the switch width.
 - Plate dummies of 10/16 on the extracted array bring float_offset_lsb within ±0.10 LSB at every corner (from +0.15 to +0.36).
 - fine_tau at ss_cold reads 534 to 619 ps with 2 um switch units once the reconnection no longer kicks the taps, so those designs miss that row. The 281 ps of attempt 2 was probably read on a deviation shaped by the common-mode kick. 3 um units give 222 ps.
-- What is left at the slow corners is the first fine trial's own step recovering through the fine taps, about 0.09 LSB at ss_hot. The dummies and the timing of fine_en cannot remove it. It needs a faster differential path between vfp and vfn, which lies in ladder_fine and ref_decap.
+- What is left at the slow corners is the first fine trial's own step recovering through the fine taps, about 0.09 LSB at ss_hot. Neither the dummies nor raising fine_en a cycle earlier removes it. It needs a faster differential path between vfp and vfn, which lies in ladder_fine and ref_decap.
