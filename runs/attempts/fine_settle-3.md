@@ -63,7 +63,7 @@ With the common-mode step gone, the span at the latch instant is low at the slow
 | tap dummies removed | 0.099 | 0.095 / 0.099 |
 | fine_en raised one cycle earlier, so the first fine trial only moves group 16 | 0.092 | 0.088 / 0.092 |
 
-The same change of the buffers on the deck of run-t3 at ss_hot (`build/run-t3/spec/fine_settle/ss_hot`) gives 0.095 (0.089 / 0.095) against 0.139. The first fine trial alone, group 16 moving 25 mV on both sides, leaves about 0.09 LSB at ss_hot. Its charge dips the span by about 5 mV, and vfp and vfn recover with about 1.6 ns through ladder_fine and the 2 pF across the taps even with ideal buffers, and about 2 ns with the real ones. At ff_hot the same step leaves 0.010 LSB (the early fine_en on the deck of run-t1 at ff_hot). Without tap dummies the common-mode step leaves the span high at ss_hot too, as at ff_hot, and that partly cancelled the low span of the trial step. The tap dummies remove it, which adds about 0.02 LSB there. Wider switches add channel charge, and run-t3 (3 um units, smaller tap dummies) reads 0.139 at ss_hot against 0.127 for run-t2.
+The same change of the buffers on the deck of run-t3 at ss_hot (`build/run-t3/spec/fine_settle/ss_hot`) gives 0.095 (0.089 / 0.095) against 0.139. The first fine trial alone, group 16 moving 25 mV on both sides, leaves about 0.09 LSB at ss_hot. Its charge dips the span by about 5 mV, and vfp and vfn recover with about 1.6 ns through ladder_fine and the 2 pF across the taps even with ideal buffers, and about 2 ns with the real ones. At ff_hot the same step leaves 0.010 LSB (the early fine_en on the deck of run-t1 at ff_hot). Without tap dummies the common-mode step leaves the span high at ss_hot too, as at ff_hot, and that partly cancelled the low span of the trial step. The tap dummies remove it, which adds about 0.02 LSB there. Wider switches add channel charge, and run-t3 (3 um units, smaller tap dummies) reads 0.139 at ss_hot against 0.127 for run-t2. Smaller tap dummies trade ff_hot against ss_hot: with 2/32 (6 um and 2 um) in copies of the decks of run-t3 (`ngspice -b run.sp` in `build/run-t3/spec/fine_settle/ss_hot` and `ff_hot`), the residue is 0.131 at ss_hot and 0.121 at ff_hot, so 3/32 stays.
 
 ## What was learnt
 
