@@ -23,7 +23,7 @@ Top-plate charge is conserved, so the final level does not depend on the floatin
 - Attenuation in the coarse trials rises from about 0.44 to 0.61 to 0.65, so a full-scale input moves each top plate about 0.26 V in the first trial instead of about 0.19 V. At ss_cold the top plate reaches 1.077 V, 2 mV below the 1.08 V supply, so the top switch's drain stays off its n-well. The comparator input sees about ±0.26 V a side in the first trial.
 - The floating plates swing with the top plates, between 0.35 and 0.78 V over the corners, so every transmission gate stays off and no junction comes near forward bias.
 - The capture samples kT/C noise on the floating plates, which the fine trials see and the coarse ones do not. By hand, that is about 90 uV rms referred to the input at 85 C (the 33 fine units on each side, 1.25 pF), against the 606 uV of the noise budget. This is an estimate; ngspice has no transient noise here.
-- Each group gains two NANDs, an inverter and two dummies, and the driver has two inverters, a NOR and an inverter for the dummy gates and four tap dummies. The power bench at tt read 0.686 mW with the first version of the float, before the reference buffers were folded. It has not been run again since the tap dummies and the wider switches were added.
+- Each group gains two NANDs, an inverter and two dummies, and the driver has two inverters, a NOR and an inverter for the dummy gates and four tap dummies. With the tap dummies and the 3 um switch units the power bench at tt reads 0.814 mW against 0.810 mW before, and converts 341 and 682 exactly (`signoff sim signoff/hingeref_sar.toml power --corner tt -j 1 --out build/run-power-fd`, extracted array).
 
 ## Results
 
