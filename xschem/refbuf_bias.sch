@@ -58,18 +58,18 @@ C {sg13g2_pr/cap_cmim.sym} 1750 0 0 0 {name=C1 model=cap_cmim w=60e-6 l=60e-6 m=
 C {devices/lab_pin.sym} 1750 -30 0 0 {name=l27 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1750 30 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {5.4 pF, dominant pole of the replica loop} 1790 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M7 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M7 l=2u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l30 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l31 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {one PMOS unit} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 250 0 0 {name=M8 l=20u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {eight PMOS units, so the 100 pF of sink gates on nbias charge within the start-up time} 40 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 250 0 0 {name=M8 l=20u w=320u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 220 0 1 {name=l33 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 270 280 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 230 250 0 0 {name=l35 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 270 250 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {NMOS unit, W/L = 2 and 800 um2 for the sinks} 290 290 0 0 0.2 0.2 {}
+T {eight NMOS units, a unit is W/L = 2 and 800 um2 as in the sinks} 290 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 250 0 0 {name=M9 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 220 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 280 0 1 {name=l38 sig_type=std_logic lab=ncasc}
@@ -118,3 +118,25 @@ C {devices/capa.sym} 750 500 0 0 {name=C5 m=1 value=40f footprint=1206 device="c
 C {devices/lab_pin.sym} 750 470 0 0 {name=l63 sig_type=std_logic lab=pcasc}
 C {devices/lab_pin.sym} 750 530 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {estimated wire load to both buffers} 790 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=M13 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 470 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 530 0 1 {name=l66 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 980 500 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 500 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {weak load, about 1 uA} 1040 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 500 0 0 {name=M14 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 470 0 1 {name=l69 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 1270 530 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1230 500 0 0 {name=l71 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1270 500 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {pulls start low once the replica current flows} 1290 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=M15 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 470 0 1 {name=l73 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1520 530 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 500 0 0 {name=l75 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 1520 500 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {start-up pull-down of pbias, tens of uA while start is high, off at the working point} 1540 540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1750 500 0 0 {name=C6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1750 470 0 0 {name=l77 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 1750 530 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {estimated wire load} 1790 540 0 0 0.2 0.2 {}

@@ -105,3 +105,15 @@ C {devices/capa.sym} 0 500 0 0 {name=C3 m=1 value=40f footprint=1206 device="cer
 C {devices/lab_pin.sym} 0 470 0 0 {name=l57 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {estimated wire load of the sense run} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 500 0 0 {name=M13 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 270 470 0 1 {name=l59 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 270 530 0 1 {name=l60 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 230 500 0 0 {name=l61 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 270 500 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {slew clamp, conducts only while fa is collapsed, pulls n1 down with the input current} 290 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 0 {name=M14 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 470 0 1 {name=l63 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 520 530 0 1 {name=l64 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 480 500 0 0 {name=l65 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 520 500 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {matched clamp, turns the mirror on} 540 540 0 0 0.2 0.2 {}

@@ -103,22 +103,22 @@ C {devices/lab_pin.sym} 1520 280 0 1 {name=l58 sig_type=std_logic lab=sinkbias}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l59 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1520 250 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {one PMOS unit into the sink bias diode} 1540 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1750 250 0 0 {name=R3 w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1750 250 0 0 {name=R3 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1750 220 0 0 {name=l61 sig_type=std_logic lab=sinkbias}
 C {devices/lab_pin.sym} 1750 280 0 0 {name=l62 sig_type=std_logic lab=sinkgate}
-T {50 kOhm, DC path to the sink gate} 1790 290 0 0 0.2 0.2 {}
+T {3 kOhm, DC path to the sink gate, short so the sink recovers fast after start-up} 1790 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C4 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l63 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l64 sig_type=std_logic lab=sinkgate}
-T {3.75 pF, drives the sink from n1 above 1 MHz, so the output is push-pull for the fine kicks} 40 540 0 0 0.2 0.2 {}
+T {3.75 pF, drives the sink from n1 above about 5 MHz, so the output is push-pull for the fine kicks} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 500 0 0 {name=R1 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 470 0 0 {name=l65 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 250 530 0 0 {name=l66 sig_type=std_logic lab=nz}
 T {nulling resistor, about 6 kOhm} 290 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=C1 model=cap_cmim w=85e-6 l=85e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=C1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 470 0 0 {name=l67 sig_type=std_logic lab=nz}
 C {devices/lab_pin.sym} 500 530 0 0 {name=l68 sig_type=std_logic lab=drive}
-T {Miller capacitor, 10.8 pF} 540 540 0 0 0.2 0.2 {}
+T {Miller capacitor, 5.4 pF, the C4 path keeps the phase margin above 80 deg} 540 540 0 0 0.2 0.2 {}
 C {devices/res.sym} 750 500 0 0 {name=R2 value=20 footprint=1206 device=resistor m=1}
 C {devices/lab_pin.sym} 750 470 0 0 {name=l69 sig_type=std_logic lab=drive}
 C {devices/lab_pin.sym} 750 530 0 0 {name=l70 sig_type=std_logic lab=out}
