@@ -15,15 +15,15 @@ Both buffers now have folded-cascode first stages whose mirror is made of PMOS d
 - refbuf_high folds its NMOS input pair into a PMOS low-voltage cascode mirror (M4, M5 with cascodes M6, M7), over NMOS sinks with cascodes.
 - refbuf_low folds its PMOS input pair into NMOS sinks with cascodes, under a PMOS low-voltage cascode mirror.
 
-The first-stage output n1 then sits at the level of the PMOS mirror, so both output devices are PMOS sources whose Vsg matches the mirror's (see the systematic offset note). refbuf_low sinks the ladder current through an NMOS device M13, which is biased by a copy of the replica current and driven from n1 through C4 above 1 MHz. The cascode gates come from refbuf_bias, as rppd drops of 0.3 V (NMOS) and 0.27 V (PMOS) on top of copies of the cascodes, so the saturation margins hold over corners.
+The first-stage output n1 then sits at the level of the PMOS mirror, so both output devices are PMOS sources whose Vsg matches the mirror's (see the systematic offset note). refbuf_low sinks the ladder current through an NMOS device M13, which is biased by a copy of the replica current and driven from n1 through C4 above about 5 MHz. The cascode gates come from refbuf_bias, as rppd drops of 0.3 V (NMOS) and 0.27 V (PMOS) on top of copies of the cascodes, so the saturation margins hold over corners.
 
-The refbuf bench, schematic, now gives:
+`signoff sim signoff/hingeref_sar.toml refbuf --corner tt,ss_cold,ss_hot,ff_hot -j 2` (schematic) now gives:
 
 | Corner | Loop gain low (dB) | Phase margin low (deg) | Loop gain high (dB) | Phase margin high (deg) |
 |---|---|---|---|---|
-| tt | 71.3 | 102.5 | 81.0 | 85.7 |
-| ss_cold | 72.0 | 102.1 | 84.6 | 82.8 |
-| ss_hot | 67.9 | 104.9 | 78.6 | 89.9 |
-| ff_hot | 70.6 | 96.4 | 74.2 | 79.3 |
+| tt | 71.3 | 89.7 | 81.0 | 85.1 |
+| ss_cold | 72.0 | 94.8 | 84.2 | 81.6 |
+| ss_hot | 67.9 | 91.3 | 75.6 | 89.5 |
+| ff_hot | 70.6 | 82.0 | 74.2 | 79.0 |
 
-refbuf_low's margin is above 90 degrees because the path through C4 adds a zero near its crossover (4.2 to 10 MHz). The Miller capacitors are 10.8 pF with about 6 kOhm of nulling resistance.
+refbuf_low's margin stays above 80 degrees because the path through C4 adds a zero near its crossover (4.4 to 8.6 MHz). Its Miller capacitor is 5.4 pF and refbuf_high's 10.8 pF, each with about 6 kOhm of nulling resistance. refbuf_low had 10.8 pF as well and a margin of 96 to 105 degrees, and its capacitor was halved for the start-up (see refbuf-startup.md). The slew clamps in refbuf_high leak 12 nA into n1 and nd at ss_hot, which takes 3 dB off its loop gain there (78.6 dB before).

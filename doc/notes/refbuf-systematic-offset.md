@@ -10,19 +10,19 @@ The output device of each buffer was 7.25 load units at the load's own length, s
 
 Every current in the buffers now comes from refbuf_bias. It holds tap10 (0.7 V from the bench reference) across about 70 kOhm of rppd with a small OTA and a PMOS master (M6), so the unit current of 10 uA at tt scales with 1/R of the same rppd as the ladders. The tails, fold sinks, cascode branches and output sinks are copies of that unit, and the ladder current is 6.25 units at every corner. Each buffer's output device is sized to carry its current at the same Vsg as its PMOS mirror, so n1 sits within a few mV of the mirror's diode node at every corner, and the remaining difference is divided by a first-stage gain in the thousands.
 
-The replica loop is a feedback amplifier of its own. Its dominant pole is the 5.4 pF cap_cmim on pbias, and the refbuf_bias bench (schematic) gives 70.6 to 75.8 degrees of phase margin and 42.9 to 47.5 dB of loop gain over the four corners. The OTA's own offset moves the unit current by well under 1%, which only scales the bias.
+The replica loop is a feedback amplifier of its own. Its dominant pole is the 5.4 pF cap_cmim on pbias together with the gates of the PMOS units. With the start-up parts in place (see refbuf-startup.md), `signoff sim signoff/hingeref_sar.toml refbuf_bias --corner tt,ss_cold,ss_hot,ff_hot -j 2` (schematic) gives 72.5 to 76.8 degrees of phase margin and 42.9 to 47.5 dB of loop gain over the four corners. The OTA's own offset moves the unit current by well under 1%, which only scales the bias.
 
-The ratio bench, schematic, now reads:
+`signoff sim signoff/hingeref_sar.toml ratio --corner tt,ss_cold,ss_hot,ff_hot -j 2` (schematic) now reads:
 
 | Corner | Ratio error (%) | offset_low (mV) | offset_high (mV) | Supply (uA) |
 |---|---|---|---|---|
-| tt | 0.0023 | -0.0065 | 0.0010 | 245.7 |
-| ss_cold | 0.0005 | -0.0025 | -0.0007 | 213.5 |
-| ss_hot | 0.0026 | -0.0092 | -0.0010 | 222.2 |
-| ff_hot | 0.0042 | -0.0091 | 0.0056 | 284.9 |
+| tt | 0.0023 | -0.0065 | 0.0010 | 318.2 |
+| ss_cold | 0.0005 | -0.0025 | -0.0007 | 280.2 |
+| ss_hot | 0.0023 | -0.0092 | -0.0019 | 287.3 |
+| ff_hot | 0.0042 | -0.0090 | 0.0056 | 364.6 |
 
-The supply current at tt rose by 97 uA over the first cut (148.5 uA), most of it in the folded stages and the replica bias.
+The folded stages and the replica bias raised the supply current at tt from 148.5 uA (first cut) to 245.7 uA, and the start-up parts by another 72.5 uA, most of it in the eight-unit nbias diode.
 
 ## Start-up
 
-The reference now comes up more slowly than the first cut did. The refbuf_startup bench (schematic) ramps the supply from 0 in 100 ns and reads the time until the replica voltage, both ladder ends and vfp - vfn stay within 2%: 2.70 us at tt, 4.12 us at ss_cold, 2.88 us at ss_hot and 2.61 us at ff_hot, against 0.37 us for the first cut at tt. Three things set it. The 5 uA OTA slews pbias down across its 5.4 pF, the nbias line carries about 100 pF of long-channel gates charged by one unit, and n1 of each folded stage slews through 5 uA cascode branches into the 10.8 pF Miller capacitor. Doubling the OTA current saved 0.4 us at tt but cost phase margin in the replica loop and power, so it was not kept. No row limits the reference's start-up. The bias_startup row (bias currents) still reads 0.104 us at tt.
+The start-up of the replica bias and the buffers, and the parts added for it, are described in refbuf-startup.md.

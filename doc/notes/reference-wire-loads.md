@@ -1,6 +1,6 @@
 # Wire estimates on the reference and the fine-reference residue
 
-Until the reference is drawn, its cells carry estimated wire loads: 20 Ohm and 40 fF on each tap run of ladder_full (tap4, tap10, vcm), 20 Ohm and 40 fF between each buffer's output devices and its ladder end, 40 fF on each sense run and on each ladder end, 40 fF on the four bias lines of refbuf_bias, and 20 Ohm of routing from taps 11 and 13 of ladder_fine to vfp and vfn, which keep their 100 fF to the twelve fine transmission gates. Each buffer senses its ladder end after its output wire, so the wire stays inside the loop.
+Until the reference is drawn, its cells carry estimated wire loads: 20 Ohm and 40 fF on each tap run of ladder_full (tap4, tap10, vcm), 20 Ohm and 40 fF between each buffer's output devices and its ladder end, 40 fF on each sense run and on each ladder end, 40 fF on the four bias lines of refbuf_bias, 10 fF on its start node, and 20 Ohm of routing from taps 11 and 13 of ladder_fine to vfp and vfn, which keep their 100 fF to the twelve fine transmission gates. Each buffer senses its ladder end after its output wire, so the wire stays inside the loop.
 
 ## Symptom
 
@@ -18,4 +18,4 @@ The kick from the fine arrays reaches the taps through the 20 Ohm runs, and part
 
 ## Fix
 
-refbuf_low drives its output sink from n1 through C4 (3.75 pF) above about 1 MHz, so the sink and the source both act on a kick, and ladder_fine keeps its 400 um2 units. The new buffers then beat the first cut's under the same wire estimates at every corner, but the row stays missed. The residue is set by the kick itself, which the fallback of the design review (floating the fine array during the coarse trials) removes at its source.
+refbuf_low drives its output sink from n1 through C4 (3.75 pF) above about 1 MHz (about 5 MHz since the start-up fix, see refbuf-startup.md), so the sink and the source both act on a kick, and ladder_fine keeps its 400 um2 units. The new buffers then beat the first cut's under the same wire estimates at every corner, but the row stays missed. The residue is set by the kick itself, which the fallback of the design review (floating the fine array during the coarse trials) removes at its source.

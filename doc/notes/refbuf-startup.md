@@ -1,0 +1,47 @@
+# Reference start-up
+
+The reference must be working within 2 us of the supply reaching its final value (the reference_startup row). The replica loop in refbuf_bias comes up first and sets pbias, the PMOS unit line. A PMOS unit feeds the NMOS diode that sets nbias, and nbias then turns on the tails and fold sinks of both buffers, whose loops pull the ladder ends to tap4 and tap10.
+
+Three parts of the circuit exist for the start-up alone:
+
+| Cell | Devices | Action |
+|---|---|---|
+| refbuf_bias | M13, M14, M15 | M13 is a weak load on the start node and M14 pulls it low once the replica carries current. While start is high, M15 pulls pbias down. |
+| refbuf_bias | M7, M8 | The nbias diode and its PMOS source run at eight units, so the 100 pF of sink gates on nbias charge quickly. |
+| refbuf_high | M13, M14 | Matched NMOS clamps from n1 to fa and from nd to fb, with their gates on ncasc. They conduct only while the fold nodes are collapsed. |
+
+At the working point start sits at 2 to 4 mV and M15 leaks under 6 nA against the 5 uA OTA. The clamps leak 12 nA at ss_hot, 1.3 nA at ss_cold and less at tt and ff_hot. That costs refbuf_high 3 dB of loop gain at ss_hot and nothing measurable in the ratio.
+
+## Bench
+
+refbuf_startup ramps the supply from 0 in 100 ns with the bench reference already present, and reads the drain current of every transistor in refbuf_bias, refbuf_low and refbuf_high, together with the replica voltage, both ladder ends and vfp - vfn. The figure is the time after which the last of them stays within 2% of its operating-point value. The first version of the bench read only the four voltages. That hid the slowest currents, because the loops hold the ladder ends long before the output stage of refbuf_low has settled.
+
+## Cause
+
+On the first folded design the bench with every current gave 6.44 us at tt and 8.57 us at ss_cold, and the voltages alone 2.68 and 4.11 us. The waveforms showed four delays in a row:
+
+1. The 5.4 pF capacitor from pbias to vdd holds pbias at vdd through the supply ramp, so every PMOS unit is off, and the OTA tail (4.8 uA at tt, 2.6 uA at ss_cold) then slews pbias, with several pF of PMOS gate besides the capacitor, down by 0.5 V. The replica only started at 0.6 us at tt and 1.7 us at ss_cold.
+2. One PMOS unit charges about 100 pF of long sink gates on nbias, so the nbias diode current settled only at 2.5 us at tt.
+3. While the tails come on, the first stages are dead. In refbuf_high the tail is already on while the mirror gate nd, with about 12 pF of PMOS gate, is pulled down by a 5 uA branch, so fa and fb collapse to the tail, n1 can only fall at 5 uA into the Miller capacitor, and top rises slowly. When the mirror finally turns on, the tail jumps and the charge of the 1800 um2 input device kicks tap10, which has 7.5 kOhm of ladder behind it. In the design as it is now, at ss_hot, the tail jumps by 0.3 V and tap10 rises by 107 mV. The replica follows tap10, so pbias and nbias carry the kick too.
+4. In refbuf_low, the output sink gate is biased through R3 and driven from n1 through C4. With R3 at 50 kOhm, the loop holds the difference of source and sink currents while their common part relaxes with about R3 C4 (1 + gm13/gm12), close to 1 us, so M12 and M13 settled last, at 6.4 us at tt.
+
+The 5 uA cascode branches of refbuf_low are each the difference of a 20 uA nbias sink and half of a 30 uA pbias tail, so they move four times as much as either, and they are the last currents to settle once the other delays are gone.
+
+## Fix
+
+The start-up pull-down brings pbias close to its working value about 0.3 us after the supply ramp. The eight-unit diode charges nbias eight times as fast and brings it back sooner after the kick (attempt 3 tried four units). The clamps in refbuf_high let the input current pull n1 and nd down, so the mirror wakes earlier and top slews at up to the tail current. R3 in refbuf_low is now 12 um of rppd (about 3 kOhm) instead of 192 um, which shortens the slow mode several times. Together with the diode's own 1/gm, that moves the corner of the C4 path from about 1 MHz to about 5 MHz (an estimate), still far below the fine kicks that C4 is there for. refbuf_low's Miller capacitor C1 is 5.4 pF instead of 10.8 pF, which speeds the slew of its n1 and leaves 82 deg or more of phase margin.
+
+`signoff sim signoff/hingeref_sar.toml refbuf_startup --corner tt,ss_cold,ss_hot,ff_hot -j 2`, schematic:
+
+| Corner | First folded design (us) | Now (us) | Now, voltages only (us) | Last current now |
+|---|---|---|---|---|
+| tt | 6.44 | 1.38 | 0.95 | refbuf_low M8, M9 |
+| ss_cold | 8.57 | 1.54 | 1.00 | refbuf_high M6 |
+| ss_hot | 6.68 | 1.77 | 1.19 | refbuf_low M8, M9 |
+| ff_hot | 5.75 | 1.20 | 0.98 | refbuf_high M6 |
+
+The same bench at the corner crossings (`signoff sim runs/crossings/crossings.toml refbuf_startup --corner ff_hot_low,ss_bcs_hot,ff_wcs_cold -j 2`) reads 1.38, 1.41 and 1.40 us. With the supply ramped over 5 us instead of 100 ns (a plain ngspice run of the same deck at ss_cold and ff_hot), the reference reaches the same working point and settles 0.45 and 0.66 us after the supply.
+
+The start-up parts cost 72.5 uA of supply current at tt (245.7 to 318.2 uA in the ratio bench), almost all in the eight-unit diode. Attempt 3 (runs/attempts/reference_startup-3.md) saved 41 uA of that with a four-unit diode and clamps in refbuf_low too, but kept only 0.18 us of margin at ss_hot. The faster refbuf_low also lowers the fine-reference residue: `signoff sim signoff/hingeref_sar.toml fine_settle --corner tt,ff_hot -j 2` reads 0.052 LSB at tt and 0.101 LSB at ff_hot (extracted array, schematic reference), against 0.064 and 0.161 LSB before.
+
+Attempts: runs/attempts/reference_startup-1.md to -3.md.
