@@ -46,4 +46,17 @@ If the bench reference comes up after the supply, the loop of the start node and
 
 The start-up parts cost 72.5 uA of supply current at tt (245.7 to 318.2 uA in the ratio bench), almost all in the eight-unit diode. Attempt 3 (runs/attempts/reference_startup-3.md) saved 41 uA of that with a four-unit diode and clamps in refbuf_low too, but kept only 0.18 us of margin at ss_hot. The faster refbuf_low also lowers the fine-reference residue: `signoff sim signoff/hingeref_sar.toml fine_settle --corner tt,ff_hot -j 2` reads 0.052 LSB at tt and 0.101 LSB at ff_hot (extracted array, schematic reference), against 0.064 and 0.161 LSB before.
 
+## Cost in the conversion
+
+The short R3 has a price in the conversion. The C4 path now drives the sink only above about 5 MHz, so the ladder ends recover more slowly from the kick of the fine arrays' reconnection on the 10 to 100 ns scale. The sampling bench prints the offset of the fine trials against the coarse trials (float_offset_lsb), which grew at every corner while its row (fine_tau) did not move:
+
+| Corner | float_offset_lsb before | float_offset_lsb now | fine_tau_ps before | fine_tau_ps now |
+|---|---|---|---|---|
+| tt | 0.186 | 0.331 | 73.9 | 73.9 |
+| ss_cold | 0.147 | 0.237 | 280.7 | 280.7 |
+| ss_hot | 0.222 | 0.318 | 211.1 | 211.2 |
+| ff_hot | 0.361 | 0.538 | 53.4 | 53.3 |
+
+Both columns come from `signoff sim signoff/hingeref_sar.toml sampling --corner tt,ss_cold,ss_hot,ff_hot` (extracted array, schematic reference), the first on the reference of commit 198d4d2. Plain ngspice runs of the same deck at tt and ff_hot with one change at a time put it on R3: R3 alone gave 0.311 and 0.518 LSB, the 5.4 pF C1 alone 0.196 and 0.379 LSB, and the clamps of refbuf_high alone 0.185 and 0.360 LSB. With R3 at 24 um and the other changes the offset was still 0.298 and 0.500 LSB, while the start-up reached 1.95 us at ss_hot. At 48 um the start-up already took 2.45 us at ss_cold, because the slow mode of the sink grows with R3. A start-up circuit that bypasses R3 only until the buffers have settled, and lets go slowly enough that its charge does not disturb the sink gate, would give back the long R3 in operation. It has not been built.
+
 Attempts: runs/attempts/reference_startup-1.md to -3.md.

@@ -26,3 +26,5 @@ The row is met at every corner, with 0.23 us to spare at ss_hot. fine_settle rea
 What was learnt: the last currents to settle are the 5 uA cascode branches of refbuf_low. Each is the difference of a 20 uA nbias sink and half of a 30 uA pbias tail, so it moves four times as much as either. What disturbs them at the end is the input pair of refbuf_high. Its drains collapse while the mirror is still off, and when they recover, the tail jumps by about 0.3 V and the pair's gate charge kicks tap10 (7.5 kOhm of ladder) by up to 110 mV at ss_hot. The replica follows tap10, so pbias and nbias carry the kick and recover with the nbias line's time constant of about 0.25 us.
 
 The ratio bench's 16 samples now give a sigma of 0.048 to 0.056% instead of 0.091 to 0.093%. That is mostly the order of the fixed-seed draws, which the new devices in refbuf_bias shift for every device after them. The same deck in plain ngspice with seeds 1 to 64 at tt gave a sigma of 0.083% before the change and 0.088% after it.
+
+The sampling bench, run afterwards on the same design (`signoff sim signoff/hingeref_sar.toml sampling --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out build/run-final-sampling`), keeps fine_tau at 73.9, 280.7, 211.2 and 53.3 ps, but the offset of the fine trials against the coarse trials (float_offset_lsb) grew from 0.186, 0.147, 0.222 and 0.361 LSB to 0.331, 0.237, 0.318 and 0.538 LSB. Runs with one change at a time put this on the short R3 (see refbuf-startup.md).
