@@ -29,7 +29,7 @@ The 5 uA cascode branches of refbuf_low are each the difference of a 20 uA nbias
 
 ## Fix
 
-The start-up pull-down brings pbias close to its working value about 0.3 us after the supply ramp. The eight-unit diode charges nbias eight times as fast and brings it back sooner after the kick (attempt 3 tried four units). The clamps in refbuf_high let the input current pull n1 and nd down, so the mirror wakes earlier and top slews at up to the tail current. R3 in refbuf_low is now 12 um of rppd (about 3 kOhm) instead of 192 um, which shortens the slow mode several times. Together with the diode's own 1/gm, that moves the corner of the C4 path from about 1 MHz to about 5 MHz (an estimate), still far below the fine kicks that C4 is there for. refbuf_low's Miller capacitor C1 is 5.4 pF instead of 10.8 pF, which speeds the slew of its n1 and leaves 82 deg or more of phase margin.
+The start-up pull-down brings pbias close to its working value about 0.3 us after the supply ramp. The eight-unit diode puts eight times the current into a line whose gate area grows by about 1.7 times, so nbias charges four to five times as fast and comes back sooner after the kick (attempt 3 tried four units). The clamps in refbuf_high let the input current pull n1 and nd down, so the mirror wakes earlier and top slews at up to the tail current. R3 in refbuf_low is now 12 um of rppd (about 3 kOhm) instead of 192 um, which shortens the slow mode several times. Together with the diode's own 1/gm, that moves the corner of the C4 path from about 1 MHz to about 5 MHz (an estimate), still far below the fine kicks that C4 is there for. refbuf_low's Miller capacitor C1 is 5.4 pF instead of 10.8 pF, which speeds the slew of its n1 and leaves 82 deg or more of phase margin.
 
 `signoff sim signoff/hingeref_sar.toml refbuf_startup --corner tt,ss_cold,ss_hot,ff_hot -j 2`, schematic:
 
