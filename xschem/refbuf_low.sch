@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 1520 280 0 1 {name=l58 sig_type=std_logic lab=sinkbias}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l59 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1520 250 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {one PMOS unit into the sink bias diode} 1540 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1750 250 0 0 {name=R3 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1750 250 0 0 {name=R3 w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1750 220 0 0 {name=l61 sig_type=std_logic lab=sinkbias}
 C {devices/lab_pin.sym} 1750 280 0 0 {name=l62 sig_type=std_logic lab=sinkgate}
 T {3 kOhm, DC path to the sink gate, short so the sink recovers fast after start-up} 1790 290 0 0 0.2 0.2 {}

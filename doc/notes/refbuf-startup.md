@@ -29,16 +29,20 @@ The 5 uA cascode branches of refbuf_low are each the difference of a 20 uA nbias
 
 ## Fix
 
-The start-up pull-down brings pbias close to its working value about 0.3 us after the supply ramp. The eight-unit diode puts eight times the current into a line whose gate area grows by about 1.7 times, so nbias charges four to five times as fast and comes back sooner after the kick (attempt 3 tried four units). The clamps in refbuf_high let the input current pull n1 and nd down, so the mirror wakes earlier and top slews at up to the tail current. R3 in refbuf_low is now 12 um of rppd (about 3 kOhm) instead of 192 um, which shortens the slow mode several times. Together with the diode's own 1/gm, that moves the corner of the C4 path from about 1 MHz to about 5 MHz (an estimate), still far below the fine kicks that C4 is there for. refbuf_low's Miller capacitor C1 is 5.4 pF instead of 10.8 pF, which speeds the slew of its n1 and leaves 82 deg or more of phase margin.
+The start-up pull-down brings pbias close to its working value about 0.3 us after the supply ramp. The eight-unit diode puts eight times the current into a line whose gate area grows by about 1.7 times, so nbias charges four to five times as fast and comes back sooner after the kick (attempt 3 tried four units). The clamps in refbuf_high let the input current pull n1 and nd down, so the mirror wakes earlier and top slews at up to the tail current. R3 in refbuf_low is now 11 um of rppd (about 3 kOhm) instead of 192 um, which shortens the slow mode several times. Together with the diode's own 1/gm, that moves the corner of the C4 path from about 1 MHz to about 5 MHz (an estimate), still far below the fine kicks that C4 is there for. refbuf_low's Miller capacitor C1 is 5.4 pF instead of 10.8 pF, which speeds the slew of its n1 and leaves 82 deg or more of phase margin.
 
 `signoff sim signoff/hingeref_sar.toml refbuf_startup --corner tt,ss_cold,ss_hot,ff_hot -j 2`, schematic:
 
 | Corner | First folded design (us) | Now (us) | Now, voltages only (us) | Last current now |
 |---|---|---|---|---|
 | tt | 6.44 | 1.38 | 0.95 | refbuf_low M8, M9 |
-| ss_cold | 8.57 | 1.54 | 1.00 | refbuf_high M6 |
+| ss_cold | 8.57 | 1.68 | 1.16 | refbuf_high M6 |
 | ss_hot | 6.68 | 1.77 | 1.19 | refbuf_low M8, M9 |
 | ff_hot | 5.75 | 1.20 | 0.98 | refbuf_high M6 |
+
+R3 was 12 um in attempt 2, which read 1.54 us at ss_cold. With 12 um the operating point of the whole converter in the ramp bench failed at ss_cold (gmin and source stepping and the transient operating point all failed), so R3 is 11 um. That operating point is fragile in itself: the reference of commit 198d4d2 with R3 at 190 um instead of 192 um fails in the same way, although R3 carries no DC current (plain ngspice runs of the ramp deck at ss_cold, stopped after the operating point). The ramp bench's own solver settings are not part of the reference.
+
+The corner crossings below and the other figures of this note were run with R3 at 12 um.
 
 The same bench at the corner crossings (`signoff sim runs/crossings/crossings.toml refbuf_startup --corner ff_hot_low,ss_bcs_hot,ff_wcs_cold -j 2`) reads 1.38, 1.41 and 1.40 us. With the supply ramped over 5 us instead of 100 ns (a plain ngspice run of the same deck at ss_cold and ff_hot), the reference reaches the same working point and settles 0.45 and 0.66 us after the supply.
 

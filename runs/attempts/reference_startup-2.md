@@ -28,3 +28,5 @@ What was learnt: the last currents to settle are the 5 uA cascode branches of re
 The ratio bench's 16 samples now give a sigma of 0.048 to 0.056% instead of 0.091 to 0.093%. That is mostly the order of the fixed-seed draws, which the new devices in refbuf_bias shift for every device after them. The same deck in plain ngspice with seeds 1 to 64 at tt gave a sigma of 0.083% before the change and 0.088% after it.
 
 The sampling bench, run afterwards on the same design (`signoff sim signoff/hingeref_sar.toml sampling --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out build/run-final-sampling`), keeps fine_tau at 73.9, 280.7, 211.2 and 53.3 ps, but the offset of the fine trials against the coarse trials (float_offset_lsb) grew from 0.186, 0.147, 0.222 and 0.361 LSB to 0.331, 0.237, 0.318 and 0.538 LSB. Runs with one change at a time put this on the short R3 (see refbuf-startup.md).
+
+The kept design has R3 at 11 um instead of 12 um, because with 12 um the whole converter's operating point in the ramp bench failed at ss_cold (see refbuf-startup.md). With 11 um, `signoff sim signoff/hingeref_sar.toml refbuf_startup --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/run-fin-su` reads 1.375, 1.680, 1.768 and 1.204 us, and the refbuf and refbuf_bias benches read the phase margins above to within 0.2 deg.
