@@ -21,9 +21,9 @@ The first-stage output n1 then sits at the level of the PMOS mirror, so both out
 
 | Corner | Loop gain low (dB) | Phase margin low (deg) | Loop gain high (dB) | Phase margin high (deg) |
 |---|---|---|---|---|
-| tt | 71.3 | 89.7 | 81.0 | 85.1 |
-| ss_cold | 72.0 | 94.8 | 84.2 | 81.6 |
-| ss_hot | 67.9 | 91.3 | 75.6 | 89.5 |
-| ff_hot | 70.6 | 82.0 | 74.2 | 79.0 |
+| tt | 71.3 | 89.8 | 81.0 | 85.0 |
+| ss_cold | 72.0 | 94.9 | 84.2 | 81.5 |
+| ss_hot | 67.9 | 91.4 | 75.6 | 89.5 |
+| ff_hot | 70.6 | 82.2 | 74.2 | 79.0 |
 
 refbuf_low's margin stays above 80 degrees because the path through C4 adds a zero near its crossover (4.4 to 8.6 MHz). Its Miller capacitor is 5.4 pF and refbuf_high's 10.8 pF, each with about 6 kOhm of nulling resistance. refbuf_low had 10.8 pF as well and a margin of 96 to 105 degrees, and its capacitor was halved for the start-up (see refbuf-startup.md). The slew clamps in refbuf_high leak 12 nA into n1 and nd at ss_hot, which takes 3 dB off its loop gain there (78.6 dB before).
