@@ -42,13 +42,13 @@ The start-up pull-down brings pbias close to its working value about 0.3 us afte
 
 R3 was 12 um in attempt 2, which read 1.54 us at ss_cold. With 12 um the operating point of the whole converter in the ramp bench failed at ss_cold (gmin and source stepping and the transient operating point all failed), so R3 is 11 um. That operating point is fragile in itself: the reference of commit 198d4d2 with R3 at 190 um instead of 192 um fails in the same way, although R3 carries no DC current (plain ngspice runs of the ramp deck at ss_cold, stopped after the operating point). The ramp bench's own solver settings are not part of the reference.
 
-The corner crossings below and the other figures of this note were run with R3 at 12 um.
+The late-reference, slow-ramp, power and sampling figures below were run with R3 at 12 um, which carries no DC current.
 
-The same bench at the corner crossings (`signoff sim runs/crossings/crossings.toml refbuf_startup --corner ff_hot_low,ss_bcs_hot,ff_wcs_cold -j 2`) reads 1.38, 1.41 and 1.40 us. With the supply ramped over 5 us instead of 100 ns (a plain ngspice run of the same deck at ss_cold and ff_hot), the reference reaches the same working point and settles 0.45 and 0.66 us after the supply.
+The same bench at the corner crossings (`signoff sim runs/crossings/crossings.toml refbuf_startup --corner ff_hot_low,ss_bcs_hot,ff_wcs_cold -j 2`) reads 1.38, 1.40 and 1.37 us. With the supply ramped over 5 us instead of 100 ns (a plain ngspice run of the same deck at ss_cold and ff_hot), the reference reaches the same working point and settles 0.45 and 0.66 us after the supply.
 
 If the bench reference comes up after the supply, the loop of the start node and M15 holds the replica at 0.18 to 0.36 V, a part of the unit current, until it arrives. In a plain ngspice run of the same deck with the bench reference ramped up at 3 us, at tt, ss_cold and ff_hot, every current was within 2% 1.7 to 1.8 us after the reference reached its value.
 
-The start-up parts cost 72.5 uA of supply current at tt (245.7 to 318.2 uA in the ratio bench), almost all in the eight-unit diode. Attempt 3 (runs/attempts/reference_startup-3.md) saved 41 uA of that with a four-unit diode and clamps in refbuf_low too, but kept only 0.18 us of margin at ss_hot. The faster refbuf_low also lowers the fine-reference residue: `signoff sim signoff/hingeref_sar.toml fine_settle --corner tt,ff_hot -j 2` reads 0.052 LSB at tt and 0.101 LSB at ff_hot (extracted array, schematic reference), against 0.064 and 0.161 LSB before.
+The start-up parts cost 72.5 uA of supply current at tt (245.7 to 318.2 uA in the ratio bench), almost all in the eight-unit diode. `signoff sim signoff/hingeref_sar.toml power --corner tt -j 1` reads 0.897 mW against 1.0 mW (0.810 mW before). Attempt 3 (runs/attempts/reference_startup-3.md) saved 41 uA of that with a four-unit diode and clamps in refbuf_low too, but kept only 0.18 us of margin at ss_hot. The faster refbuf_low also lowers the fine-reference residue: `signoff sim signoff/hingeref_sar.toml fine_settle --corner tt,ff_hot -j 2` reads 0.052 LSB at tt and 0.099 LSB at ff_hot (extracted array, schematic reference), against 0.064 and 0.161 LSB before.
 
 ## Cost in the conversion
 
