@@ -61,6 +61,8 @@ The short R3 has a price in the conversion. The C4 path now drives the sink only
 | ss_hot | 0.222 | 0.318 | 211.1 | 211.2 |
 | ff_hot | 0.361 | 0.538 | 53.4 | 53.3 |
 
-Both columns come from `signoff sim signoff/hingeref_sar.toml sampling --corner tt,ss_cold,ss_hot,ff_hot` (extracted array, schematic reference), the first on the reference of commit 198d4d2. Plain ngspice runs of the same deck at tt and ff_hot with one change at a time put it on R3: R3 alone gave 0.311 and 0.518 LSB, the 5.4 pF C1 alone 0.196 and 0.379 LSB, and the clamps of refbuf_high alone 0.185 and 0.360 LSB. With R3 at 24 um and the other changes the offset was still 0.298 and 0.500 LSB, while the start-up reached 1.95 us at ss_hot. At 48 um the start-up already took 2.45 us at ss_cold, because the slow mode of the sink grows with R3. A start-up circuit that bypasses R3 only until the buffers have settled, and lets go slowly enough that its charge does not disturb the sink gate, would give back the long R3 in operation. It has not been built.
+Both columns come from `signoff sim signoff/hingeref_sar.toml sampling --corner tt,ss_cold,ss_hot,ff_hot` (extracted array, schematic reference), the first on the reference of commit 198d4d2. Plain ngspice runs of the same deck at tt and ff_hot with one change at a time put it on R3: R3 alone gave 0.311 and 0.518 LSB, the 5.4 pF C1 alone 0.196 and 0.379 LSB, and the clamps of refbuf_high alone 0.185 and 0.360 LSB. With R3 at 24 um and the other changes the offset was still 0.298 and 0.500 LSB, while the start-up reached 1.95 us at ss_hot. At 48 um the start-up already took 2.45 us at ss_cold, because the slow mode of the sink grows with R3. The ramp rows still hold with the kept design: `signoff sim signoff/hingeref_sar.toml ramp --corner tt,ss_cold,ss_hot,ff_hot -j 2` (extracted array, R3 at 11 um) converts all six inputs exactly at tt, ss_cold and ss_hot, and at ff_hot the same three codes as before come out one low (128, 256 and 340), so the error is 0, 0, 0 and 1 LSB as it was. The larger offset leaves less room at the scored inputs, which sit half an LSB above their edges.
+
+A start-up circuit that bypasses R3 only until the buffers have settled, and lets go slowly enough that its charge does not disturb the sink gate, would give back the long R3 in operation. It has not been built.
 
 Attempts: runs/attempts/reference_startup-1.md to -3.md.
