@@ -42,7 +42,7 @@ The start-up pull-down brings pbias close to its working value about 0.3 us afte
 
 R3 was 12 um in attempt 2, which read 1.54 us at ss_cold. With 12 um the operating point of the whole converter in the ramp bench failed at ss_cold (gmin and source stepping and the transient operating point all failed), so R3 is 11 um. That operating point is fragile in itself: the reference of commit 198d4d2 with R3 at 190 um instead of 192 um fails in the same way, although R3 carries no DC current (plain ngspice runs of the ramp deck at ss_cold, stopped after the operating point). The ramp bench's own solver settings are not part of the reference.
 
-The late-reference, slow-ramp, power and sampling figures below were run with R3 at 12 um, which carries no DC current.
+The late-reference, slow-ramp and power figures below, and the one-change-at-a-time runs under the sampling table, were run with R3 at 12 um, which carries no DC current.
 
 The same bench at the corner crossings (`signoff sim runs/crossings/crossings.toml refbuf_startup --corner ff_hot_low,ss_bcs_hot,ff_wcs_cold -j 2`) reads 1.38, 1.40 and 1.37 us. With the supply ramped over 5 us instead of 100 ns (a plain ngspice run of the same deck at ss_cold and ff_hot), the reference reaches the same working point and settles 0.45 and 0.66 us after the supply.
 
@@ -56,12 +56,12 @@ The short R3 has a price in the conversion. The C4 path now drives the sink only
 
 | Corner | float_offset_lsb before | float_offset_lsb now | fine_tau_ps before | fine_tau_ps now |
 |---|---|---|---|---|
-| tt | 0.186 | 0.331 | 73.9 | 73.9 |
-| ss_cold | 0.147 | 0.237 | 280.7 | 280.7 |
-| ss_hot | 0.222 | 0.318 | 211.1 | 211.2 |
-| ff_hot | 0.361 | 0.538 | 53.4 | 53.3 |
+| tt | 0.186 | 0.334 | 73.9 | 73.9 |
+| ss_cold | 0.147 | 0.240 | 280.7 | 280.7 |
+| ss_hot | 0.222 | 0.320 | 211.1 | 211.2 |
+| ff_hot | 0.361 | 0.542 | 53.4 | 53.3 |
 
-Both columns come from `signoff sim signoff/hingeref_sar.toml sampling --corner tt,ss_cold,ss_hot,ff_hot` (extracted array, schematic reference), the first on the reference of commit 198d4d2. Plain ngspice runs of the same deck at tt and ff_hot with one change at a time put it on R3: R3 alone gave 0.311 and 0.518 LSB, the 5.4 pF C1 alone 0.196 and 0.379 LSB, and the clamps of refbuf_high alone 0.185 and 0.360 LSB. With R3 at 24 um and the other changes the offset was still 0.298 and 0.500 LSB, while the start-up reached 1.95 us at ss_hot. At 48 um the start-up already took 2.45 us at ss_cold, because the slow mode of the sink grows with R3. The ramp rows still hold with the kept design: `signoff sim signoff/hingeref_sar.toml ramp --corner tt,ss_cold,ss_hot,ff_hot -j 2` (extracted array, R3 at 11 um) converts all six inputs exactly at tt, ss_cold and ss_hot, and at ff_hot the same three codes as before come out one low (128, 256 and 340), so the error is 0, 0, 0 and 1 LSB as it was. The larger offset leaves less room at the scored inputs, which sit half an LSB above their edges.
+Both columns come from `signoff sim signoff/hingeref_sar.toml sampling --corner tt,ss_cold,ss_hot,ff_hot` (extracted array, schematic reference), the first on the reference of commit 198d4d2 and the second on the kept design. Plain ngspice runs of the same deck at tt and ff_hot with one change at a time put it on R3: R3 alone gave 0.311 and 0.518 LSB, the 5.4 pF C1 alone 0.196 and 0.379 LSB, and the clamps of refbuf_high alone 0.185 and 0.360 LSB. With R3 at 24 um and the other changes the offset was still 0.298 and 0.500 LSB, while the start-up reached 1.95 us at ss_hot. At 48 um the start-up already took 2.45 us at ss_cold, because the slow mode of the sink grows with R3. The ramp rows still hold with the kept design: `signoff sim signoff/hingeref_sar.toml ramp --corner tt,ss_cold,ss_hot,ff_hot -j 2` (extracted array, R3 at 11 um) converts all six inputs exactly at tt, ss_cold and ss_hot, and at ff_hot the same three codes as before come out one low (128, 256 and 340), so the error is 0, 0, 0 and 1 LSB as it was. The larger offset leaves less room at the scored inputs, which sit half an LSB above their edges.
 
 A start-up circuit that bypasses R3 only until the buffers have settled, and lets go slowly enough that its charge does not disturb the sink gate, would give back the long R3 in operation. It has not been built.
 
