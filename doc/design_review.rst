@@ -90,8 +90,9 @@ extracted once it was drawn).
        buffers got folded-cascode first stages with at least 67 dB of loop gain. Larger ladder
        units and wire estimates on every reference run.
      - ``ratio`` at every corner (±0.005%), ``refbuf`` loop gain and phase margin, and
-       ``make mismatch`` (16 fixed-seed samples at every corner, sigma 0.092% at most,
-       recorded in ``runs/mismatch/ratio.txt``).
+       ``make mismatch`` (16 fixed-seed samples at every corner, sigma 0.056% at most,
+       recorded in ``runs/mismatch/ratio.txt``). The replica bias got a start-up path, and
+       every device current of the reference settles within 1.77 us (``refbuf_startup``).
    * - C2
      - The first ramp point passed on 11 uV because the expected code ignored the 10 Ohm
        reference lines, so the typical row could not tell a good converter from one a code low.
@@ -103,19 +104,23 @@ extracted once it was drawn).
      - Both comparator benches ran on an ideal 10 uA bias and an ideal vcm, so the first-stage
        gain at the slow corners and the decision time were measured at the wrong current.
      - serious
-     - The benches use the IP's ``bias`` and ``reference`` cells, and the first-stage gain is a
-       row of its own. It is 4.59 at ss_hot on the real bias. A PMOS bleed past the loads
-       reached 5.74 but broke the whole converter's operating point at ss_cold and was taken
-       out, so the row is still open.
-     - Row ``comparator_gain`` (missed at ss_hot, in ``signoff/pending`` with two recorded
-       attempts), ``comparator``, ``comparator_noise``, and the planted fault
+     - The benches use the IP's ``bias`` and ``reference`` cells and hold the extracted array,
+       and the first-stage gain is a row of its own. A PMOS bleed biased from the bias cell's
+       vbp line carries a fixed share of the tail past larger loads, so the gain is 6.36 at
+       ss_hot and 5.97 at ff, 1.08 V, 85 C. The residual offset after storage is still
+       -881 to 841 uV against ±800 uV (five recorded attempts).
+     - Rows ``comparator_gain``, ``comparator_noise``, ``comparator_decisions`` and
+       ``comparator_offset`` (the last in ``signoff/pending``), and the planted fault
        ``preamp1_short_load``.
    * - C4
      - The sampling bench stood an ideal reference in for the buffers, so the fine-reference
        residue of 0.13 to 0.33 LSB after a coarse kick never showed in a conversion.
      - serious
-     - The fine arrays float through the coarse trials, so no coarse step kicks the fine taps.
-       The sampling and fine_settle benches use the real bias and reference.
+     - The fine arrays float through the coarse trials, so no coarse step kicks the fine taps,
+       and dummies on the taps take back the channel charge that the gates leave there at the
+       float. The sampling and fine_settle benches use the real bias and reference. The first
+       fine trial's own step still leaves 0.11 and 0.15 LSB at ss_cold and ss_hot (three
+       recorded attempts, in ``signoff/pending``).
      - Row ``fine_settle`` at every corner, ``sampling`` (``fine_tau_ps``,
        ``float_offset_lsb``) and the ramp.
    * - C5
@@ -139,9 +144,9 @@ extracted once it was drawn).
      - The ``trial_timing`` bench showed that the coarse trials' top plate had not settled to
        0.3 mV within the whole 7.8 ns high phase at ss_hot, because the fine arrays followed the
        kicked fine reference. The floating fine array removes that tail (C4). With a 45% high
-       phase (7.0 ns) the coarse trials now settle in 3.9 ns, the fine trials in 5.4 ns at
-       ss_hot and 5.6 ns at ss_cold, the preamplifier holds the right sign after 3.3 and 3.5 ns,
-       and the latch decides in 1.0 and 1.1 ns. The ramp converts all six points exactly at
+       phase (7.0 ns) the coarse trials now settle in 3.9 ns at ss_hot and 4.2 ns at ss_cold, the
+       fine trials in 5.8 and 5.6 ns, the preamplifier holds the right sign after 3.6 and
+       4.0 ns, and the latch decides in 1.0 and 1.1 ns. The ramp converts all six points exactly at
        both corners with that clock.
      - ``trial_timing`` and the ramp with a 45% high phase at ss_hot and ss_cold, recorded in
        ``runs/crossings/results.txt``.

@@ -34,29 +34,33 @@ The DAC uses the scaled-reference technique. Each side has a coarse array of 32 
 
 ## Results
 
-Every figure below comes from a `signoff sim` run of the named bench on the circuits of commit 336cfdd, with the leaf cells as schematics and the capacitor array extracted from its layout wherever a bench holds it (marked E). S marks a run without the array. The run folders (named in the table) are under `build/` and are not committed. A fresh-clone `.ci/run` of commit 296fd13 (the same circuits) ended SIGNOFF OPEN on both configurations and gave the same worst-corner figure for every row that it judges.
+Every figure below comes from a `signoff sim` run of the named bench on the circuits of commit 7e4f783, with the leaf cells as schematics and the capacitor array extracted from its layout wherever a bench holds it (marked E). S marks a run without the array. The run folders (named in the table) are under `build/` and are not committed.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, view |
 |---|---|---|---|---|---|---|
-| ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | 0 | 0 | 1 | `ramp`, E (run-ramp2) |
+| ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | 0 | 0 | 0 | `ramp`, E (run-m-ramp) |
 | reference gain error from the bench lines (%) | printed | -0.086 | -0.082 | -0.081 | -0.091 | `ramp`, E |
-| fine-to-full ratio error (%) | ±0.5 | 0.0023 | 0.0005 | 0.0026 | 0.0042 | `ratio`, S (run-ref) |
-| ratio error, 16 mismatch samples (%) | ±0.5 at tt | -0.164 to 0.156 | -0.178 to 0.146 | -0.157 to 0.166 | -0.151 to 0.167 | `make mismatch`, S |
-| ratio sigma, 16 samples (%) | 0.12, own target | 0.092 | 0.091 | 0.093 | 0.092 | `make mismatch`, S |
-| refbuf_low loop gain (dB), phase margin (deg) | 60 own, 55 | 71.3, 102.5 | 72.0, 102.1 | 67.9, 104.9 | 70.6, 96.4 | `refbuf`, S |
-| refbuf_high loop gain (dB), phase margin (deg) | 60 own, 55 | 81.0, 85.7 | 84.6, 82.8 | 78.6, 89.9 | 74.2, 79.3 | `refbuf`, S |
-| comparator noise, estimate from .noise (uV rms) | 200 at ss_hot | 110.3 | 92.5 | 127.2 | 128.4 | `comparator_noise`, S (run-cmp4) |
-| first preamplifier gain | 5, own row | 5.29 | 5.45 | **4.59** | 5.09 | `comparator_noise`, S |
-| comparator residual offset, 16 samples at tt (uV) | ±800, own row | **-939 to 1170** | | | | `comparator_offset`, S (run-cmp16) |
-| fine-reference residue at the latch (LSB) | 0.1, own row | 0.064 | 0.059 | 0.097 | **0.161** | `fine_settle`, E (run-fs) |
-| fine trials against coarse trials (LSB) | printed | 0.19 | 0.15 | 0.22 | 0.36 | `sampling`, E |
-| fine group recovery at reconnection (ps) | 500, own row | 74 | 281 | 211 | 53 | `sampling`, E |
-| bias start-up (us) | 2 | 0.105 | 0.130 | 0.147 | 0.065 | `startup`, S |
-| reference start-up (us) | 2, own row | **2.68** | **4.11** | **2.86** | **2.60** | `refbuf_startup`, S |
-| power, supply and reference (mW) | 1.0 at tt | 0.810 | | | | `power`, E (run-power-final) |
+| fine-to-full ratio error (%) | ±0.5 | 0.0023 | 0.0005 | 0.0023 | 0.0042 | `ratio`, S (run-m-short) |
+| ratio error, 16 mismatch samples (%) | ±0.5 at tt | -0.093 to 0.083 | -0.088 to 0.077 | -0.103 to 0.089 | -0.099 to 0.088 | `ratio`, S (run-m-short) |
+| ratio sigma, 16 samples (%) | 0.12, own target | 0.051 | 0.048 | 0.056 | 0.055 | `ratio`, S (run-m-short) |
+| refbuf_low loop gain (dB), phase margin (deg) | 60 own, 55 | 71.3, 89.8 | 72.0, 94.9 | 67.9, 91.4 | 70.6, 82.2 | `refbuf`, S (run-m-short) |
+| refbuf_high loop gain (dB), phase margin (deg) | 60 own, 55 | 81.0, 85.0 | 84.2, 81.5 | 75.6, 89.5 | 74.2, 79.0 | `refbuf`, S |
+| replica bias loop phase margin (deg) | 55, own row | 72.9 | 74.0 | 76.8 | 72.5 | `refbuf_bias`, S |
+| comparator noise, estimate from .noise (uV rms) | 200 at ss_hot | 101.7 | 85.5 | 117.6 | 118.3 | `comparator_noise`, E (run-m-short) |
+| first preamplifier gain | 5, own row | 7.47 | 7.68 | 6.36 | 7.12 | `comparator_noise`, E |
+| comparator decision time (ns), wrong decisions | 0 wrong | 0.74, 0 | 1.22, 0 | 1.16, 0 | 0.62, 0 | `comparator`, E |
+| comparator residual offset, 16 samples at tt (uV) | ±800, own row | **-881 to 841** | | | | `comparator_offset`, E (run-a3-offset) |
+| fine-reference residue at the latch (LSB) | 0.1, own row | 0.054 | **0.112** | **0.151** | 0.066 | `fine_settle`, E (run-m-blocks) |
+| fine trials against coarse trials (LSB) | printed | +0.03 | +0.12 | +0.15 | +0.06 | `sampling`, E |
+| fine group recovery at reconnection (ps) | 500, own row | 79 | 222 | 199 | 55 | `sampling`, E |
+| bias start-up (us) | 2 | 0.124 | 0.139 | 0.168 | 0.091 | `startup`, S (run-m-blocks) |
+| reference start-up, every device current (us) | 2, own row | 1.38 | 1.68 | 1.77 | 1.20 | `refbuf_startup`, S (run-m-blocks) |
+| power, supply and reference (mW) | 1.0 at tt | 0.901 | | | | `power`, E (run-m-power) |
 | array ratio, fine array against 32 coarse LSB units (%) | ±0.5 | 1.4e-5 | 3.3e-5 | | 2.2e-6 | `make array-check`, E |
 
-Bold figures miss their limit, and each stands in `signoff/pending` with its reason and its recorded attempts under `runs/attempts/`. The six ramp inputs sit half an LSB above the edge of their last trial (129.5, 257.5, 341.5, 513.5, 682.5 and 769.5 LSB), so a trial error of half an LSB moves a code. At ff_hot the first three came out one code low (128, 256, 340), which is the offset of the fine trials against the coarse ones that the floating array leaves (0.36 LSB at ff_hot in the sampling bench, see `doc/notes/fine-array-float.md`). The power bench runs the synthesised logic on the kit's standard cells on transistors and converted 341 and 682 exactly. Of the power, 0.783 mW comes from the supply and 0.027 mW from the reference.
+Bold figures miss their limit, and each stands in `signoff/pending` with its reason and its recorded attempts under `runs/attempts/`. The six ramp inputs sit half an LSB above the edge of their last trial (129.5, 257.5, 341.5, 513.5, 682.5 and 769.5 LSB), so a trial error of half an LSB moves a code. The power bench runs the synthesised logic on the kit's standard cells on transistors and converted 341 and 682 exactly. Of the power, 0.874 mW comes from the supply and 0.027 mW from the reference. The comparator offset figure is from the comparator branch's own run on the same comparator and benches (`signoff sim signoff/hingeref_sar.toml comparator_offset --corner tt --samples 16`), recorded in `runs/attempts/comparator_offset-5.md`.
+
+The comparator benches hold the extracted array and, in comparator_noise and comparator_offset, the real top_switch cell. The decision bench (`comparator`) still resets the top plates with a small PMOS device instead of top_switch. With the 20 um switch of the cell, the top-plate difference stood 0.2 to 0.3 mV off after a ±200 mV trial, so two of the 0.2 mV inputs that follow reached the comparator with the wrong sign (doc/notes/comparator-noise-bench.md). Why the switch leaves that charge has not been run down yet, and the ramp bench, which holds the cell, converts exactly.
 
 The array's own row (array_ratio in `signoff/cdac.toml`) cannot be judged by signoff yet, because the locked row does not say that the array has no supply. `make array-check` runs the same bench on the same extraction in plain ngspice at the three corners, and CI runs it too. DRC, LVS and the planted layout fault pass in `signoff run signoff/cdac.toml`.
 

@@ -45,6 +45,10 @@ With this driver the ramp bench converts all six inputs exactly at every corner 
 
 The float offset is the charge that the plate dummies leave on the floating plates, and it now stays within ±0.10 LSB. Its spread over the corners most likely comes from the share of the gates' channel charge that goes to the plate, which moves with the gate edge against the switch's own time constant.
 
+## With the faster reference
+
+The reference start-up design (`refbuf-startup.md`) came in after the runs above. On the merged circuits of commit 7e4f783 (`signoff sim signoff/hingeref_sar.toml fine_settle sampling startup refbuf_startup --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out build/run-m-blocks`, extracted array), fine_settle reads 0.054, 0.112, 0.151 and 0.066 LSB, float_offset_lsb +0.028, +0.116, +0.146 and +0.058, and fine_tau_ps 79.2, 221.9, 199.3 and 55.2 at tt, ss_cold, ss_hot and ff_hot. The row is now missed at both slow corners, where the first fine trial's own step is what is left. The ramp bench converts all six inputs exactly at every corner on the same circuits (`--out build/run-m-ramp`).
+
 ## Earlier figures
 
 On the schematic array with the first-cut buffers (plate dummies of 9/16, no tap dummies), fine_settle read 0.037, 0.044, 0.090 and 0.046 LSB, float_offset_lsb -0.130, -0.137, -0.098 and +0.089, and fine_tau_ps 66.6, 243, 178 and 47.7 at tt, ss_cold, ss_hot and ff_hot. The old fine_settle bench, with the arrays connected through a coarse step, had read 0.13, 0.28, 0.33 and 0.079 LSB.

@@ -71,3 +71,18 @@ The same change of the buffers on the deck of run-t3 at ss_hot (`build/run-t3/sp
 - Plate dummies of 10/16 on the extracted array bring float_offset_lsb within ±0.10 LSB at every corner (from +0.15 to +0.36).
 - fine_tau at ss_cold reads 534 to 619 ps with 2 um switch units once the reconnection no longer kicks the taps, so those designs miss that row. The 281 ps of attempt 2 was probably read on a deviation shaped by the common-mode kick. 3 um units give 222 ps.
 - What is left at the slow corners is the first fine trial's own step recovering through the fine taps, about 0.09 LSB at ss_hot. Neither the dummies nor raising fine_en a cycle earlier removes it. It needs a faster differential path between vfp and vfn, which lies in ladder_fine and ref_decap.
+
+## With the reference of reference_startup attempt 2
+
+The reference's start-up design (runs/attempts/reference_startup-2.md, refbuf_low with an 11 um sink-bias resistor and a 5.4 pF Miller capacitor) was merged after run-t3. The same benches on the merged circuits (commit 7e4f783, extracted array):
+
+    signoff sim signoff/hingeref_sar.toml fine_settle sampling startup refbuf_startup --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out build/run-m-blocks
+
+| Corner | residue_lsb | float_offset_lsb | fine_tau_ps |
+|---|---|---|---|
+| tt | 0.054 | +0.028 | 79.2 |
+| ss_cold | **0.112** | +0.116 | 221.9 |
+| ss_hot | **0.151** | +0.146 | 199.3 |
+| ff_hot | 0.066 | +0.058 | 55.2 |
+
+The faster refbuf_low helps ff_hot and costs 0.01 to 0.02 LSB at the slow corners, where the residue is the first fine trial's own step. The ramp bench on the same circuits converts all six inputs exactly at all four corners (`signoff sim signoff/hingeref_sar.toml ramp --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/run-m-ramp`).
