@@ -107,10 +107,11 @@ extracted once it was drawn).
      - The benches use the IP's ``bias`` and ``reference`` cells and hold the extracted array,
        and the first-stage gain is a row of its own. A PMOS bleed biased from the bias cell's
        vbp line carries a fixed share of the tail past larger loads, so the gain is 6.36 at
-       ss_hot and 5.97 at ff, 1.08 V, 85 C. The residual offset after storage is still
-       -881 to 841 uV against ±800 uV (five recorded attempts).
+       ss_hot and 5.97 at ff, 1.08 V, 85 C. The residual offset after storage reads -462 to
+       714 uV on its 16 fixed draws, against ±800 uV, with a thin margin (sigma 350 to
+       503 uV over two sets of draws).
      - Rows ``comparator_gain``, ``comparator_noise``, ``comparator_decisions`` and
-       ``comparator_offset`` (the last in ``signoff/pending``), and the planted fault
+       ``comparator_offset``, and the planted fault
        ``preamp1_short_load``.
    * - C4
      - The sampling bench stood an ideal reference in for the buffers, so the fine-reference

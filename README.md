@@ -49,7 +49,7 @@ Every figure below comes from a `signoff sim` run of the named bench on the circ
 | comparator noise, estimate from .noise (uV rms) | 200 at ss_hot | 101.7 | 85.5 | 117.6 | 118.3 | `comparator_noise`, E (run-m-short) |
 | first preamplifier gain | 5, own row | 7.47 | 7.68 | 6.36 | 7.12 | `comparator_noise`, E |
 | comparator decision time (ns), wrong decisions | 0 wrong | 0.74, 0 | 1.22, 0 | 1.16, 0 | 0.62, 0 | `comparator`, E |
-| comparator residual offset, 16 samples at tt (uV) | ±800, own row | **-881 to 841** | | | | `comparator_offset`, E (run-a3-offset) |
+| comparator residual offset, 16 samples at tt (uV) | ±800, own row | -462 to 714 | | | | `comparator_offset`, E (run-m-offset) |
 | fine-reference residue at the latch (LSB) | 0.1, own row | 0.054 | **0.112** | **0.151** | 0.066 | `fine_settle`, E (run-m-blocks) |
 | fine trials against coarse trials (LSB) | printed | +0.03 | +0.12 | +0.15 | +0.06 | `sampling`, E |
 | fine group recovery at reconnection (ps) | 500, own row | 79 | 222 | 199 | 55 | `sampling`, E |
@@ -58,7 +58,7 @@ Every figure below comes from a `signoff sim` run of the named bench on the circ
 | power, supply and reference (mW) | 1.0 at tt | 0.901 | | | | `power`, E (run-m-power) |
 | array ratio, fine array against 32 coarse LSB units (%) | ±0.5 | 1.4e-5 | 3.3e-5 | | 2.2e-6 | `make array-check`, E |
 
-Bold figures miss their limit, and each stands in `signoff/pending` with its reason and its recorded attempts under `runs/attempts/`. The six ramp inputs sit half an LSB above the edge of their last trial (129.5, 257.5, 341.5, 513.5, 682.5 and 769.5 LSB), so a trial error of half an LSB moves a code. The power bench runs the synthesised logic on the kit's standard cells on transistors and converted 341 and 682 exactly. Of the power, 0.874 mW comes from the supply and 0.027 mW from the reference. The comparator offset figure is from the comparator branch's own run on the same comparator and benches (`signoff sim signoff/hingeref_sar.toml comparator_offset --corner tt --samples 16`), recorded in `runs/attempts/comparator_offset-5.md`.
+Bold figures miss their limit, and each stands in `signoff/pending` with its reason and its recorded attempts under `runs/attempts/`. The six ramp inputs sit half an LSB above the edge of their last trial (129.5, 257.5, 341.5, 513.5, 682.5 and 769.5 LSB), so a trial error of half an LSB moves a code. The power bench runs the synthesised logic on the kit's standard cells on transistors and converted 341 and 682 exactly. Of the power, 0.874 mW comes from the supply and 0.027 mW from the reference. The comparator offset is met on its 16 fixed draws (sigma 350 uV), but the same comparator read -881 to 841 uV (sigma 503 uV) on the draws it got before the reference and fine-driver devices were added, so its margin is thin (doc/notes/comparator-residual-offset.md).
 
 The comparator benches hold the extracted array and, in comparator_noise and comparator_offset, the real top_switch cell. The decision bench (`comparator`) still resets the top plates with a small PMOS device instead of top_switch. With the 20 um switch of the cell, the top-plate difference stood 0.2 to 0.3 mV off after a ±200 mV trial, so two of the 0.2 mV inputs that follow reached the comparator with the wrong sign (doc/notes/comparator-noise-bench.md). Why the switch leaves that charge has not been run down yet, and the ramp bench, which holds the cell, converts exactly.
 

@@ -24,9 +24,12 @@ The first run of the bench with mismatch (first stage with the bleed of comparat
 | 5 | as 4, bleed taken out (gain 5.3) | 492 | 1170 |
 | 6 | as 5, bleed on the bias cell's vbp (gain 7.5), bench with the array and the top switches | 503 | 881 |
 | 7 | as 6, storage capacitors 400 fF | 381 | 613 |
+| 8 | step 6 in the merged converter (new reference and fine-driver devices) | 350 | 714 |
 
 With the sizes of step 5, the comparator bench still makes no wrong decision at the four corners, and the latch decides within 1.12 ns at ss_cold and 1.18 ns at ss_hot, against 0.88 and 0.82 ns before the latch grew (`signoff sim signoff/hingeref_sar.toml comparator --corner tt,ss_cold,ss_hot,ff_hot`, schematic). The bleed had to come out again then (comparator-first-stage-gain.md), and without it two of the 16 samples missed the row. A lower residual needs more first-stage gain or a larger storage capacitor with a faster first stage, because the divider and the first-stage gain set it together.
 
-Steps 6 and 7 come from `signoff sim signoff/hingeref_sar.toml comparator_offset --corner tt --samples 16 -j 1 --out build/run-a3-offset` and the same bench with 400 fF storage capacitors (`--out build/run-off-cs400`), schematic, with the extracted array in the bench (runs/attempts/comparator_offset-4.md and -5.md). The array and the top switches in the bench add devices ahead of the comparator in the netlist, so every sample draws a new set of mismatch values for the comparator, and steps 5 and 6 cannot be compared sample by sample. Step 6 still has two of 16 samples outside ±800 uV (-881 and 841 uV), so the row stays in signoff/pending.
+Steps 6 and 7 come from `signoff sim signoff/hingeref_sar.toml comparator_offset --corner tt --samples 16 -j 1 --out build/run-a3-offset` and the same bench with 400 fF storage capacitors (`--out build/run-off-cs400`), schematic, with the extracted array in the bench (runs/attempts/comparator_offset-4.md and -5.md). The array and the top switches in the bench add devices ahead of the comparator in the netlist, so every sample draws a new set of mismatch values for the comparator, and steps 5 and 6 cannot be compared sample by sample. Step 6 still has two of 16 samples outside ±800 uV (-881 and 841 uV).
 
-Doubling the storage capacitors to 400 fF divides the stored signal less, and step 7 meets the row on the same mismatch draws with 613 uV as the largest. It is not in the design. The comparator bench makes two wrong decisions at ss_cold with 400 fF, and the noise estimate also drops so far that the planted fault (the first preamplifier's loads at a quarter of their length) reads only 182 uV at ss_hot and no longer fails comparator_noise, although it still fails comparator_gain at every corner (2.1 to 2.5). With 300 fF it read 199 uV. The 200 fF design keeps the fault at 228 uV. Taking 400 fF would need the wrong decisions at ss_cold found and mended, and the fault entry in signoff/hingeref_sar.toml to name comparator_gain.
+Step 8 is the same comparator after the reference start-up and fine-driver designs were merged (commit 7e4f783, `signoff sim signoff/hingeref_sar.toml comparator_offset --corner tt --samples 16 -j 2 --out build/run-m-offset`). Their new devices come ahead of the comparator in the netlist, so the 16 samples are new draws again. They read -462 to 714 uV with a sigma of 350 uV, and the fresh-clone sign-off run of the same circuits judged the row met at 714.3 uV. The row is met on its fixed draws, but the two sets of 16 draws of one design gave sigmas of 350 and 503 uV, so a sigma near 430 uV is the better estimate and about one die in 16 would fall outside ±800 uV. More margin needs the larger storage capacitor below, once its wrong decisions at ss_cold are mended.
+
+Doubling the storage capacitors to 400 fF divides the stored signal less, and step 7 meets the row on the same mismatch draws with 613 uV as the largest. It is not in the design, because the comparator bench makes two wrong decisions at ss_cold with 400 fF, and which trials fail has not been looked at. With 400 fF the noise estimate also drops, so the planted fault (the first preamplifier's loads at a quarter of their length) reads only 182 uV at ss_hot and would no longer fail comparator_noise. It still fails comparator_gain at every corner (2.1 to 2.5), so taking 400 fF would move the fault entry in signoff/hingeref_sar.toml to that row.
