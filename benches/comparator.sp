@@ -30,13 +30,9 @@ ven comp_en_src 0 pwl(0 0 {5*period+edge} 0 {5*period+2*edge} {vdd}
 + {31*period+edge} {vdd} {31*period+2*edge} 0)
 ren comp_en_src comp_en 200
 
-* Both arrays held in the first fine trial at mid-scale from the IP's reference: coarse group
-* 16 at vrefp on P and at vrefn on N, the other coarse groups the other way, fine group 16 at
-* vfp on P and at vfn on N, the other fine groups the other way. The inputs ride on the 16 low
-* coarse units of P and the 16 high ones of N, through 100 Ohm. The two groups move the
-* top-plate difference by 0.225 V for each volt of their difference, so the trials of the
-* first frame put about +200, -0.2, +0.2, -5, +5, -100, +0.2, +100, -0.2 and +0.73 mV
-* between the top plates, each 0.2 ns after its rising edge, and the second frame the same
+* Inputs on low_p and high_n of the arrays, through 100 Ohm. The trials of the first frame
+* put about +200, -0.2, +0.2, -5, +5, -100, +0.2, +100, -0.2 and +0.73 mV between the top
+* plates, each 0.2 ns after its rising edge, and the second frame the same
 * with the signs swapped. Every small input follows a large one of the other sign.
 vstim_p low_p_src vrefn pwl(0n 0 78.32n 0 78.42n 0.444444 93.95n 0.444444 94.05n -0.0004444
 + 109.6n -0.0004444 109.7n 0.0004444 125.2n 0.0004444 125.3n -0.0111111 140.8n -0.0111111
@@ -58,8 +54,8 @@ vstim_n high_n_src vrefp pwl(0n 0 78.32n 0 78.42n -0.444444 93.95n -0.444444
 + 453.4n -0.0004444 468.9n -0.0004444 469n 0.0016222 484.6n 0.0016222 484.7n 0)
 rstim_p low_p_src low_p 100
 rstim_n high_n_src high_n 100
-xdac_p top_p vrefp low_p low_p low_p low_p low_p vfp vfn vfn vfn vfn vfn 0 cdac
-xdac_n top_n vrefn high_n high_n high_n high_n high_n vfn vfp vfp vfp vfp vfp 0 cdac
+
+.include benches/comparator_arrays.inc
 
 * Top plates reset to vcm while sample is high, by a 4/0.13 um PMOS instead of the top_switch
 * cell. After the 100 and 200 mV trials the cell's 20 um switch leaves the top-plate difference
@@ -70,10 +66,6 @@ vsample_n sample_n_src 0 pwl(0 0 {5*period+edge} 0 {5*period+2*edge} {vdd}
 rsample_n sample_n_src sample_n 200
 xtop_p top_p sample_n vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xtop_n top_n sample_n vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
-
-* estimate of the top-plate wiring, 150 fF a side as in the converter top
-ctop_p top_p 0 150f
-ctop_n top_n 0 150f
 
 * comparator offset, +5 mV in the first frame and -5 mV in the second
 vinject inp top_p pwl(0 5m 234.6n 5m 234.7n -5m)

@@ -22,12 +22,11 @@ vclk clk 0 {vdd}
 ven comp_en 0 {vdd*(1-storing)}
 vsample sample 0 {vdd*storing}
 
-* Both arrays held in the first fine trial at mid-scale: coarse group 16 at vrefp on P and
-* at vrefn on N, the other coarse groups the other way, fine group 16 at vfp on P and at vfn
-* on N, the other fine groups the other way. The AC input rides on the 16 low coarse units
-* of P and the 16 high ones of N, so every reference line feeds both top plates alike.
-xdac_p top_p vrefp low_p low_p low_p low_p low_p vfp vfn vfn vfn vfn vfn 0 cdac
-xdac_n top_n vrefn high_n high_n high_n high_n high_n vfn vfp vfp vfp vfp vfp 0 cdac
+* The AC input rides on low_p and high_n of the arrays, so every reference line feeds both
+* top plates alike.
+
+.include benches/comparator_arrays.inc
+
 vbottom_p low_p vrefn dc 0 ac 0.5
 vbottom_n high_n vrefp dc 0 ac 0.5 180
 
@@ -40,10 +39,6 @@ xtop_p vdd 0 0 top_p vcm top_switch
 xtop_n vdd 0 0 top_n vcm top_switch
 rhold_p top_p vcm 100meg
 rhold_n top_n vcm 100meg
-
-* estimate of the top-plate wiring, 150 fF a side as in the converter top
-ctop_p top_p 0 150f
-ctop_n top_n 0 150f
 
 * zero-volt probes for the comparator's input current
 vprobe_p top_p inp 0

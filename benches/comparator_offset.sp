@@ -10,7 +10,7 @@
 .param tend={(5+trials)*period}
 
 * Ramp of the top-plate difference, about -3.2 to +3.2 mV over the trials. The two stimulus
-* groups below move the top-plate difference by 0.225 V for each volt of their difference.
+* groups of the arrays move the top-plate difference by 0.225 V for each volt of their difference.
 .param span=3.2m
 .param drive={span/0.225}
 
@@ -35,26 +35,19 @@ rsample sample_src sample 200
 ven comp_en_src 0 pwl(0 0 {tstore+edge} 0 {tstore+2*edge} {vdd})
 ren comp_en_src comp_en 200
 
-* Both arrays held in the first fine trial at mid-scale from the IP's reference: coarse group
-* 16 at vrefp on P and at vrefn on N, the other coarse groups the other way, fine group 16 at
-* vfp on P and at vfn on N, the other fine groups the other way. The ramp rides on the 16 low
-* coarse units of P and the 16 high ones of N, through 100 Ohm. It steps to its start once
-* the top switches are open, so the offset is stored at exactly zero input.
+* The ramp rides on low_p and high_n of the arrays, through 100 Ohm. It steps to its start
+* once the top switches are open, so the offset is stored at exactly zero input.
 .param tramp={tstore+period/4}
 vstim_p low_p_src vrefn pwl(0 0 {tramp} 0 {tramp+edge} {-drive/2} {tend} {drive/2})
 vstim_n high_n_src vrefp pwl(0 0 {tramp} 0 {tramp+edge} {drive/2} {tend} {-drive/2})
 rstim_p low_p_src low_p 100
 rstim_n high_n_src high_n 100
-xdac_p top_p vrefp low_p low_p low_p low_p low_p vfp vfn vfn vfn vfn vfn 0 cdac
-xdac_n top_n vrefn high_n high_n high_n high_n high_n vfn vfp vfp vfp vfp vfp 0 cdac
+
+.include benches/comparator_arrays.inc
 
 * top switches to vcm while sample is high
 xtop_p vdd 0 sample top_p vcm top_switch
 xtop_n vdd 0 sample top_n vcm top_switch
-
-* estimate of the top-plate wiring, 150 fF a side as in the converter top
-ctop_p top_p 0 150f
-ctop_n top_n 0 150f
 
 xdut vdd 0 top_p top_n clk comp_en sample vcm vbn vbp dec comparator
 
