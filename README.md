@@ -39,24 +39,24 @@ Every figure below comes from a `signoff sim` run of the named bench on the circ
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, view |
 |---|---|---|---|---|---|---|
 | ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | 0 | 0 | 0 | `ramp`, E (run-m-ramp) |
-| reference gain error from the bench lines (%) | printed | -0.086 | -0.082 | -0.081 | -0.091 | `ramp`, E |
+| reference gain error from the bench lines (%) | printed | -0.086 | -0.082 | -0.081 | -0.091 | `ramp`, E (run-m-ramp) |
 | fine-to-full ratio error (%) | ±0.5 | 0.0023 | 0.0005 | 0.0023 | 0.0042 | `ratio`, S (run-m-short) |
 | ratio error, 16 mismatch samples (%) | ±0.5 at tt | -0.093 to 0.083 | -0.088 to 0.077 | -0.103 to 0.089 | -0.099 to 0.088 | `ratio`, S (run-m-short) |
 | ratio sigma, 16 samples (%) | 0.12, own target | 0.051 | 0.048 | 0.056 | 0.055 | `ratio`, S (run-m-short) |
 | refbuf_low loop gain (dB), phase margin (deg) | 60 own, 55 | 71.3, 89.8 | 72.0, 94.9 | 67.9, 91.4 | 70.6, 82.2 | `refbuf`, S (run-m-short) |
-| refbuf_high loop gain (dB), phase margin (deg) | 60 own, 55 | 81.0, 85.0 | 84.2, 81.5 | 75.6, 89.5 | 74.2, 79.0 | `refbuf`, S |
-| replica bias loop phase margin (deg) | 55, own row | 72.9 | 74.0 | 76.8 | 72.5 | `refbuf_bias`, S |
+| refbuf_high loop gain (dB), phase margin (deg) | 60 own, 55 | 81.0, 85.0 | 84.2, 81.5 | 75.6, 89.5 | 74.2, 79.0 | `refbuf`, S (run-m-short) |
+| replica bias loop phase margin (deg) | 55, own row | 72.9 | 74.0 | 76.8 | 72.5 | `refbuf_bias`, S (run-m-short) |
 | comparator noise, estimate from .noise (uV rms) | 200 at ss_hot | 101.7 | 85.5 | 117.6 | 118.3 | `comparator_noise`, E (run-m-short) |
-| first preamplifier gain | 5, own row | 7.47 | 7.68 | 6.36 | 7.12 | `comparator_noise`, E |
-| comparator decision time (ns), wrong decisions | 0 wrong | 0.74, 0 | 1.22, 0 | 1.16, 0 | 0.62, 0 | `comparator`, E |
+| first preamplifier gain | 5, own row | 7.47 | 7.68 | 6.36 | 7.12 | `comparator_noise`, E (run-m-short) |
+| comparator decision time (ns), wrong decisions | 0 wrong | 0.74, 0 | 1.22, 0 | 1.16, 0 | 0.62, 0 | `comparator`, E (run-m-short) |
 | comparator residual offset, 16 samples at tt (uV) | ±800, own row | -462 to 714 | | | | `comparator_offset`, E (run-m-offset) |
 | fine-reference residue at the latch (LSB) | 0.1, own row | 0.054 | **0.112** | **0.151** | 0.066 | `fine_settle`, E (run-m-blocks) |
-| fine trials against coarse trials (LSB) | printed | +0.03 | +0.12 | +0.15 | +0.06 | `sampling`, E |
-| fine group recovery at reconnection (ps) | 500, own row | 79 | 222 | 199 | 55 | `sampling`, E |
+| fine trials against coarse trials (LSB) | printed | +0.03 | +0.12 | +0.15 | +0.06 | `sampling`, E (run-m-blocks) |
+| fine group recovery at reconnection (ps) | 500, own row | 79 | 222 | 199 | 55 | `sampling`, E (run-m-blocks) |
 | bias start-up (us) | 2 | 0.124 | 0.139 | 0.168 | 0.091 | `startup`, S (run-m-blocks) |
 | reference start-up, every device current (us) | 2, own row | 1.38 | 1.68 | 1.77 | 1.20 | `refbuf_startup`, S (run-m-blocks) |
 | power, supply and reference (mW) | 1.0 at tt | 0.901 | | | | `power`, E (run-m-power) |
-| array ratio, fine array against 32 coarse LSB units (%) | ±0.5 | 1.4e-5 | 3.3e-5 | | 2.2e-6 | `make array-check`, E |
+| array ratio, fine array against 32 coarse LSB units (%) | ±0.5 | 1.4e-5 | 3.3e-5 | | 2.2e-6 | `make array-check`, E (CI run of 53e8ec9) |
 
 Bold figures miss their limit, and each stands in `signoff/pending` with its reason and its recorded attempts under `runs/attempts/`. The six ramp inputs sit half an LSB above the edge of their last trial (129.5, 257.5, 341.5, 513.5, 682.5 and 769.5 LSB), so a trial error of half an LSB moves a code. The power bench runs the synthesised logic on the kit's standard cells on transistors and converted 341 and 682 exactly. Of the power, 0.874 mW comes from the supply and 0.027 mW from the reference. The comparator offset is met on its 16 fixed draws (sigma 350 uV), but the same comparator read -881 to 841 uV (sigma 503 uV) on the draws it got before the reference and fine-driver devices were added, so its margin is thin (doc/notes/comparator-residual-offset.md).
 

@@ -24,3 +24,5 @@ With the extracted array, fine_settle missed its row at ff_hot (0.161 LSB). The 
 Only part of a gate's channel charge goes to the plate when it opens, and the rest goes to the tap it was on. The plate dummies take back the first part. Nothing took back the second, and at the reconnection the gates drew it from the taps again. The two buffers take such a common-mode step back at different rates, so it shows up in the span. It is largest at ff_hot, where the gates are driven hardest. In ngspice runs on copies of that deck (`runs/attempts/fine_settle-3.md`), ideal followers in place of the buffers brought the residue to 0.013 LSB, while plate dummies of 11/16 (capture offset near zero) left it at 0.163. The charge on the taps sets it, and the buffers turn it into a span error.
 
 Each driver now has an NMOS and a PMOS dummy of 3/32 of the array's switch width on vfp_run and on vfn_run. The P array floats from vfn and the N array from vfp, so between them the taps get back what the gates leave. All dummy gates come from a NOR of `fine_en` and its copy two stages later, so the dummies turn on after the gates are off and turn off one stage after `fine_en` rises, before the NMOS gates conduct again. With that, fine_settle at ff_hot reads 0.085 LSB (`--out build/run-t3`, extracted array). With 2 um switch units and tap dummies of 5/32 (`--out build/run-t1`), ff_hot read 0.045 LSB but ss_hot rose to 0.121, because at the slow corners the common-mode step had partly cancelled the first fine trial's own residue (`runs/attempts/fine_settle-3.md`).
+
+With the tap dummies in place, the 2 um switch units missed the fine_tau row at ss_cold: 534 ps in run-t1 and 619 ps in run-t2, against 500 ps (extracted array, `runs/attempts/fine_settle-3.md`). The 281 ps read before the tap dummies was most likely measured on a recovery shaped by the common-mode kick, which no longer happens. The units were widened to 3 um, and run-t3 reads 222 ps at ss_cold.
