@@ -22,13 +22,15 @@ vclk clk 0 {vdd}
 ven comp_en 0 {vdd*(1-storing)}
 vsample sample 0 {vdd*storing}
 
-* The AC input rides on low_p and high_n of the arrays, so every reference line feeds both
-* top plates alike.
+* The AC input rides on low_p and high_n of the arrays through 100 Ohm, so every reference
+* line feeds both top plates alike.
 
 .include benches/comparator_arrays.inc
 
-vbottom_p low_p vrefn dc 0 ac 0.5
-vbottom_n high_n vrefp dc 0 ac 0.5 180
+vbottom_p low_p_src vrefn dc 0 ac 0.5
+vbottom_n high_n_src vrefp dc 0 ac 0.5 180
+rbottom_p low_p_src low_p 100
+rbottom_n high_n_src high_n 100
 
 * The top switches stay open in both phases. Their noise is frozen on the top plates at the
 * edge that also opens the storage switches, and the budget counts it as kT/C of sampling.

@@ -34,7 +34,7 @@ The DAC uses the scaled-reference technique. Each side has a coarse array of 32 
 
 ## Results
 
-Every figure below comes from a `signoff sim` run of the named bench on the circuits of commit 7e4f783, with the leaf cells as schematics and the capacitor array extracted from its layout wherever a bench holds it (marked E). S marks a run without the array. The run folders (named in the table) are under `build/` and are not committed.
+Every figure below comes from a `signoff sim` run of the named bench on the circuits of commit 7e4f783 (run-noise-r on commit dd9b248, whose noise bench drives its input through 100 Ohm), with the leaf cells as schematics and the capacitor array extracted from its layout wherever a bench holds it (marked E). S marks a run without the array. The run folders (named in the table) are under `build/` and are not committed.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, view |
 |---|---|---|---|---|---|---|
@@ -46,8 +46,8 @@ Every figure below comes from a `signoff sim` run of the named bench on the circ
 | refbuf_low loop gain (dB), phase margin (deg) | 60 own, 55 | 71.3, 89.8 | 72.0, 94.9 | 67.9, 91.4 | 70.6, 82.2 | `refbuf`, S (run-m-short) |
 | refbuf_high loop gain (dB), phase margin (deg) | 60 own, 55 | 81.0, 85.0 | 84.2, 81.5 | 75.6, 89.5 | 74.2, 79.0 | `refbuf`, S (run-m-short) |
 | replica bias loop phase margin (deg) | 55, own row | 72.9 | 74.0 | 76.8 | 72.5 | `refbuf_bias`, S (run-m-short) |
-| comparator noise, estimate from .noise (uV rms) | 200 at ss_hot | 101.7 | 85.5 | 117.6 | 118.3 | `comparator_noise`, E (run-m-short) |
-| first preamplifier gain | 5, own row | 7.47 | 7.68 | 6.36 | 7.12 | `comparator_noise`, E (run-m-short) |
+| comparator noise, estimate from .noise (uV rms) | 200 at ss_hot | 102.0 | 85.7 | 117.9 | 118.7 | `comparator_noise`, E (run-noise-r) |
+| first preamplifier gain | 5, own row | 7.47 | 7.68 | 6.36 | 7.12 | `comparator_noise`, E (run-noise-r) |
 | comparator decision time (ns), wrong decisions | 0 wrong | 0.74, 0 | 1.22, 0 | 1.16, 0 | 0.62, 0 | `comparator`, E (run-m-short) |
 | comparator residual offset, 16 samples at tt (uV) | ±800, own row | -462 to 714 | | | | `comparator_offset`, E (run-m-offset) |
 | fine-reference residue at the latch (LSB) | 0.1, own row | 0.054 | **0.112** | **0.151** | 0.066 | `fine_settle`, E (run-m-blocks) |
