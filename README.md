@@ -75,7 +75,7 @@ On a fresh machine, these two commands do all the set-up themselves:
     make ramp-tt     # builds the netlists, the layout, the RTL image and the kit-cell logic, then runs the ramp bench at tt
     make test        # the tcltest suite of the measurement scripts
 
-`bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests and the array check, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage. In a fresh-clone run of commit 53e8ec9 with the shared folder beside it, both configurations ended SIGNOFF OPEN and the sign-off stage took 727 s on 8 cores.
+`bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests and the array check, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage. In a fresh-clone run of commit 3de5a96 with the shared folder beside it and an empty HOME, both configurations ended SIGNOFF OPEN and the sign-off stage took 694 s on 8 cores.
 
 Three longer runs stay out of CI, and their output is committed:
 
