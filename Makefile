@@ -9,10 +9,10 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists logic synth layout test array-check ramp-tt mismatch signoff crossings clean
+.PHONY: all netlists logic model synth layout test array-check ramp-tt mismatch signoff crossings clean
 KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-all: netlists logic synth layout
+all: netlists logic model synth layout
 
 # Leaf cells from xschem
 netlists: $(NETLISTS)
@@ -33,6 +33,14 @@ synth: build/synth/sar_logic.spice
 build/logic/sar_logic.vvp: rtl/sar_logic.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# Real-number model around the same RTL
+MODEL_SOURCES := rtl/sar_logic.sv model/sar_analog.sv model/hingeref_sar_model.sv
+model: build/model/model.vvp
+
+build/model/model.vvp: $(MODEL_SOURCES) model/model_bench.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
 
 build/synth/sar_logic.v: rtl/sar_logic.sv flow/synth.tcl
 	@mkdir -p build/synth

@@ -3,7 +3,7 @@
 # Usage: tclsh flow/netlist_spice.tcl NETLIST.v KIT_CELLS.spice OUT.spice
 
 set ports {
-    vdd vss clk rst_n test_mode dec sample comp_en
+    vdd vss clk rst_n test_mode dec sample track comp_en
     coarse_p4 coarse_p3 coarse_p2 coarse_p1 coarse_p0
     coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0
     fine_p5 fine_p4 fine_p3 fine_p2 fine_p1 fine_p0

@@ -1,20 +1,21 @@
 // Conversion logic of hingeref-sar.
 // A frame is 16 clock cycles: the input is tracked in cycles 15 and 0 to 4, the ten trials run
-// MSB first in cycles 5 to 14, and cycle 15 registers the code and asserts valid. Every output
-// is a register or its complement, so the DAC lines change only at rising edges and the latch
-// fires at the falling edge in between. The upper five bits drive the coarse array against the
-// full reference, the lower five the fine array against the scaled one. The fine array floats
-// (fine_en low) from the last tracking cycle, while the top plates are still held, through the
-// five coarse trials, so coarse steps never kick the scaled reference. It is driven again from
-// the first fine trial on.
+// MSB first in cycles 5 to 14, and cycle 15 registers the code and asserts valid. The upper five
+// bits drive the coarse array against the full reference and the lower five the fine array
+// against the scaled one, which floats (fine_en low) from the last tracking cycle through the
+// coarse trials so that coarse steps never kick the scaled reference.
+// In test mode every frame measures the reference ratio instead: the P side steps between its
+// coarse LSB and its whole fine array, and a 5-bit search on the N fine array nulls the result.
+// Frames alternate between the two directions of that step (type A and type B).
 `timescale 1ns / 1ps
 
 module sar_logic (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       test_mode,
-    input  logic       dec,          // 1 when top_p > top_n, so the trial level is above the input
-    output logic       sample,
+    input  logic       test_mode,    // sampled once a frame, at the end of its last trial
+    input  logic       dec,          // 1 when top_p > top_n
+    output logic       sample,       // top plates held at vcm, offset stored
+    output logic       track,        // bootstrapped switches on, coarse drivers off
     output logic       comp_en,
     output logic [4:0] coarse_p,
     output logic [4:0] coarse_n,
@@ -32,6 +33,12 @@ module sar_logic (
     localparam logic [3:0] LAST_TRIAL = 4'd14;
     localparam logic [9:0] START = 10'b10_0000_0000;
 
+    // Test frame: P step in cycle 6, null search in cycles 8 to 12
+    localparam logic [3:0] STEP = 4'd6;
+    localparam logic [3:0] FIRST_NULL = 4'd8;
+    localparam logic [3:0] LAST_NULL = 4'd12;
+    localparam logic [4:0] MID = 5'b1_0000;
+
     logic [3:0] cycle;
     logic [9:0] trial;
     logic [3:0] bit_index;
@@ -39,6 +46,14 @@ module sar_logic (
     logic [9:0] decided;
     logic       tracking_next;
     logic [9:0] trial_next;
+
+    logic       testing;     // this frame measures the ratio
+    logic       type_b;      // this test frame steps from the fine array to the coarse LSB
+    logic       stepped;     // the P step has been made
+    logic       test_step;   // P fine array high, P coarse LSB low
+    logic [4:0] null_code;
+    logic [4:0] null_bit;
+    logic [4:0] null_kept;
 
     // Bit under trial in the current cycle, MSB in cycle 5; no bit outside the trials
     assign bit_index = LAST_TRIAL - cycle;
@@ -50,12 +65,18 @@ module sar_logic (
 
     assign tracking_next = (cycle >= LAST_TRIAL) || (cycle < LAST_TRACK);
 
-    // Frame counter and search register
+    // Null search on the N side: top_n rises with every unit at vfp, so keep the bit while
+    // top_p is still above it
+    assign null_bit  = 5'd1 << (LAST_NULL - cycle);
+    assign null_kept = dec ? null_code : (null_code & ~null_bit);
+
+    // Frame counter and conversion
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle   <= 4'd0;
             trial   <= START;
             sample  <= 1'b1;
+            track   <= 1'b1;
             fine_en <= 1'b1;
             comp_en <= 1'b0;
             code    <= 10'd0;
@@ -63,33 +84,73 @@ module sar_logic (
         end else begin
             cycle   <= cycle + 4'd1;
             sample  <= tracking_next;
-            fine_en <= (cycle < LAST_TRACK - 4'd1) || (cycle >= LAST_COARSE);
-            comp_en <= (cycle >= LAST_TRACK) && (cycle < LAST_TRIAL);
-            valid   <= (cycle == LAST_TRIAL);
+            valid   <= !testing && (cycle == LAST_TRIAL);
+
+            if (cycle == LAST_TRIAL) begin
+                track   <= !test_mode;
+                fine_en <= 1'b1;
+                comp_en <= 1'b0;
+            end else if (testing) begin
+                track   <= 1'b0;
+                fine_en <= 1'b1;
+                comp_en <= (cycle >= FIRST_NULL - 4'd1) && (cycle < LAST_NULL);
+            end else begin
+                track   <= tracking_next;
+                fine_en <= (cycle < LAST_TRACK - 4'd1) || (cycle >= LAST_COARSE);
+                comp_en <= (cycle >= LAST_TRACK) && (cycle < LAST_TRIAL);
+            end
 
             if (cycle > LAST_TRACK && cycle <= LAST_TRIAL)
                 trial <= (cycle == LAST_TRIAL) ? START : trial_next;
 
-            if (cycle == LAST_TRIAL)
+            if (!testing && cycle == LAST_TRIAL)
                 code <= decided;
         end
     end
 
-    // Raw decisions for the tester; the ratio frames of the test mode are not built yet
+    // Test frames, A and B in turn from the first one
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            testing    <= 1'b0;
+            type_b     <= 1'b1;
+            stepped    <= 1'b0;
+            null_code  <= MID;
             test_bit   <= 1'b0;
             test_phase <= 1'b0;
         end else begin
-            test_bit   <= test_mode && dec && (cycle > LAST_TRACK) && (cycle <= LAST_TRIAL);
-            test_phase <= test_mode && (cycle == LAST_TRACK + 4'd1);
+            if (cycle == LAST_TRIAL) begin
+                testing   <= test_mode;
+                type_b    <= testing && test_mode && !type_b;
+                stepped   <= 1'b0;
+                null_code <= MID;
+            end else if (testing) begin
+                if (cycle == STEP - 4'd1)
+                    stepped <= 1'b1;
+                if (cycle >= FIRST_NULL && cycle <= LAST_NULL)
+                    null_code <= null_kept | (null_bit >> 1);
+            end
+
+            // Raw decisions one cycle after each null trial; test_phase holds the frame type
+            // (1 for A) from the first decision on, so it changes with every frame's first bit
+            if (testing && cycle >= FIRST_NULL && cycle <= LAST_NULL)
+                test_bit <= dec;
+            else
+                test_bit <= 1'b0;
+            if (testing && cycle == FIRST_NULL)
+                test_phase <= !type_b;
+            else if (!testing)
+                test_phase <= 1'b0;
         end
     end
 
-    // DAC lines: P follows the trial code, N its complement, fine terminations at their start state
-    assign coarse_p = trial[9:5];
-    assign coarse_n = ~trial[9:5];
-    assign fine_p   = {1'b0, trial[4:0]};
-    assign fine_n   = {1'b1, ~trial[4:0]};
+    // DAC lines. In a conversion P follows the trial code and N its complement, with the fine
+    // terminations at their start state. In a test frame the P side holds its coarse LSB
+    // against its whole fine array, termination included, and steps between them; the N
+    // coarse groups stay put while the N fine groups run the search.
+    assign test_step = stepped ^ type_b;
+    assign coarse_p = testing ? {4'b0000, !test_step} : trial[9:5];
+    assign coarse_n = testing ? 5'b11110 : ~trial[9:5];
+    assign fine_p   = testing ? {6{test_step}} : {1'b0, trial[4:0]};
+    assign fine_n   = testing ? {1'b1, null_code} : {1'b1, ~trial[4:0]};
 
 endmodule

@@ -10,8 +10,8 @@ xbias vdd vss vbn vbp bias
 xreference vdd vss vrefp vrefn vbn vbp vcm vfp vfn reference
 
 * Sampling
-xsample_p vdd vss sample vinp cp16 cp8 cp4 cp2 cp1 cpt bootstrap_switch
-xsample_n vdd vss sample vinn cn16 cn8 cn4 cn2 cn1 cnt bootstrap_switch
+xsample_p vdd vss track vinp cp16 cp8 cp4 cp2 cp1 cpt bootstrap_switch
+xsample_n vdd vss track vinn cn16 cn8 cn4 cn2 cn1 cnt bootstrap_switch
 xtop_p vdd vss sample top_p vcm top_switch
 xtop_n vdd vss sample top_n vcm top_switch
 
@@ -25,9 +25,9 @@ ctop_n top_n vss 150f
 
 * Drivers; the coarse terminations sit at vrefn on P and vrefp on N in every trial, and the
 * fine arrays float through the coarse trials
-xcoarse_p vdd vss vrefp vrefn sample coarse_p4 coarse_p3 coarse_p2 coarse_p1 coarse_p0 vss
+xcoarse_p vdd vss vrefp vrefn track coarse_p4 coarse_p3 coarse_p2 coarse_p1 coarse_p0 vss
 + cp16 cp8 cp4 cp2 cp1 cpt coarse_driver
-xcoarse_n vdd vss vrefp vrefn sample coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0 vdd
+xcoarse_n vdd vss vrefp vrefn track coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0 vdd
 + cn16 cn8 cn4 cn2 cn1 cnt coarse_driver
 xfine_p vdd vss vfp vfn fine_p4 fine_p3 fine_p2 fine_p1 fine_p0 fine_p5 fine_en
 + fp16 fp8 fp4 fp2 fp1 fpt fine_driver
@@ -38,7 +38,7 @@ xfine_n vdd vss vfp vfn fine_n4 fine_n3 fine_n2 fine_n1 fine_n0 fine_n5 fine_en
 xcomparator vdd vss top_p top_n clk comp_en sample vcm vbn vbp dec comparator
 
 * Conversion logic
-xlogic vdd vss clk rst_n test_mode dec sample comp_en
+xlogic vdd vss clk rst_n test_mode dec sample track comp_en
 + coarse_p4 coarse_p3 coarse_p2 coarse_p1 coarse_p0
 + coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0
 + fine_p5 fine_p4 fine_p3 fine_p2 fine_p1 fine_p0
