@@ -28,13 +28,18 @@ rrefn vrefn_src vrefn 10
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
-* Clock through 50 Ohm with 100 ps edges and a high phase of duty*tclk, reset and test
-* mode from the tester
+* Clock through 50 Ohm with 100 ps edges and a high phase of duty*tclk, and reset from
+* the tester
 vclk_src clk_src 0 pulse(0 {vdd} {tedge} 100p 100p {duty*tclk-100p} {tclk})
 rclk clk_src clk 50
 vrst_src rst_src 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
 rrst rst_src rst_n 50
-rtest test_mode vss 1k
+
+* Test mode from the tester through 1 kOhm, low unless a deck sets test_level=1 after this
+* include (the last .param of a name wins in ngspice)
+.param test_level=0
+vtest_src test_src vss {test_level*vdd}
+rtest test_src test_mode 1k
 
 xdut vdd vss vrefp vrefn vinp vinn clk rst_n test_mode
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid test_bit test_phase hingeref_sar

@@ -1,0 +1,95 @@
+* test_frame: ratio frames A and B of the test mode, whole converter on transistors
+
+.include spice/comparator.spice
+.include spice/reference.spice
+.include spice/sar_logic_cosim.spice
+.include spice/hingeref_sar.spice
+
+.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_logic.vvp"]
+
+.option method=gear reltol=1e-4
+* The bootstrap capacitors float while the switches track at reset, so every node gets
+* 1 TOhm to ground to give the operating point a path (tau of seconds on these nodes).
+.option rshunt=1e12
+
+.param duty=0.5
+.include benches/converter_harness.inc
+
+* Test mode is high from the start, so frame 0 converts, frame 1 is type A and frame 2 type B
+.param test_level=1
+.csparam tclk_c={tclk}
+.csparam duty_c={duty}
+
+* A steady input well off mid-scale. The bootstrapped switches stay off in the test frames,
+* so it must not reach the arrays there.
+.param vd0=0.25
+vinp_src vinp_src 0 {vcmi+vd0/2}
+vinn_src vinn_src 0 {vcmi-vd0/2}
+
+.save v(xdut.sample) v(xdut.top_p) v(xdut.top_n) v(vrefp) v(vrefn) v(xdut.vfp) v(xdut.vfn)
++ v(test_bit) v(test_phase)
+
+.control
+tran 200p 750n
+
+let half = supply/2
+let full_span = v(vrefp) - v(vrefn)
+let fine_span = v(xdut.vfp) - v(xdut.vfn)
+echo "* frame phase_before phase_after bit4 bit3 bit2 bit1 bit0 move_uv null_step_uv full_span_uv fine_span_uv" > test_frames.txt
+
+* Cycle c of a frame starts (c - 5) clock periods after the top switch opens. The P side
+* steps at the start of cycle 6 and the null search runs in cycles 8 to 12, so its first
+* N step lands at the start of cycle 9 and test_bit carries the decisions in cycles 9 to 13.
+* Differences are formed here because echo keeps only six digits.
+foreach frame 1 2
+  let falls = $frame + 1
+  meas tran tsample$frame when v(xdut.sample)=$&half fall=$&falls
+  let t5 = tsample$frame
+
+  * Settled P top plate before the step (late in cycle 5) and after it (late in cycle 7)
+  let tbefore = t5 + tclk_c - 0.5n
+  let tafter = t5 + 3*tclk_c - 0.5n
+  meas tran top_p_before$frame find v(xdut.top_p) at=$&tbefore
+  meas tran top_p_after$frame find v(xdut.top_p) at=$&tafter
+
+  * First N step of the search (8 fine units either way), read just before the latch fires
+  let tnull = t5 + 4*tclk_c + duty_c*tclk_c - 0.3n
+  meas tran top_n_before$frame find v(xdut.top_n) at=$&tafter
+  meas tran top_n_after$frame find v(xdut.top_n) at=$&tnull
+
+  * On-chip reference spans, settled after the step
+  meas tran full_span$frame find full_span at=$&tafter
+  meas tran fine_span$frame find fine_span at=$&tafter
+  meas tran vrefp$frame find v(vrefp) at=$&tafter
+  meas tran vrefn$frame find v(vrefn) at=$&tafter
+  meas tran vfp$frame find v(xdut.vfp) at=$&tafter
+  meas tran vfn$frame find v(xdut.vfn) at=$&tafter
+
+  * Tester side: test_phase in the middle of cycle 8 and of cycle 9, test_bit in cycles 9 to 13
+  let tphase = t5 + 3.5*tclk_c
+  meas tran phase_level_before$frame find v(test_phase) at=$&tphase
+  let tphase = t5 + 4.5*tclk_c
+  meas tran phase_level_after$frame find v(test_phase) at=$&tphase
+  foreach cycle 9 10 11 12 13
+    let tbit = t5 + ($cycle - 4.5)*tclk_c
+    meas tran bit_level$frame$cycle find v(test_bit) at=$&tbit
+    let bit$cycle = bit_level$frame$cycle gt half
+  end
+  let phase_before = phase_level_before$frame gt half
+  let phase_after = phase_level_after$frame gt half
+
+  let move_uv = 1e6*(top_p_after$frame - top_p_before$frame)
+  let null_step_uv = 1e6*(top_n_after$frame - top_n_before$frame)
+  let full_span_uv = 1e6*full_span$frame
+  let fine_span_uv = 1e6*fine_span$frame
+  echo "$frame $&phase_before $&phase_after $&bit9 $&bit10 $&bit11 $&bit12 $&bit13 $&move_uv $&null_step_uv $&full_span_uv $&fine_span_uv" >> test_frames.txt
+end
+
+* On-chip levels in frame 1, after the step
+let vrefp_v = vrefp1
+let vrefn_v = vrefn1
+let vfp_v = vfp1
+let vfn_v = vfn1
+print vrefp_v vrefn_v vfp_v vfn_v
+.endc
+.end
