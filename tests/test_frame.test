@@ -43,27 +43,38 @@ test testframe-1.2 {an exact ratio predicts no move, so the moves are the errors
 test testframe-1.3 {a fine termination left at vfn is one fine step off in both frames} -body {
     worst_case tf_termination.txt
 } -result 1.000
+set still {vrefp 0 vrefn 0 vfp 0 vfn 0}
 test testframe-1.4 {a ratio 1% high moves A up and B down by 0.317 steps} -body {
-    list [format %.4f [testframe::predicted_steps A 800000 25250]] \
-        [format %.4f [testframe::predicted_steps B 800000 25250]] [worst_case tf_ratio.txt]
+    list [format %.4f [testframe::predicted_steps A 800000 25250 $still]] \
+        [format %.4f [testframe::predicted_steps B 800000 25250 $still]] [worst_case tf_ratio.txt]
 } -result {0.3168 -0.3168 0.000}
 test testframe-1.5 {frame types swapped on test_phase are caught} -body {
     worst_case tf_ratio_swapped.txt
 } -result 0.634
-test testframe-1.6 {ratio error from the null codes, both orders} -body {
+test testframe-1.6 {each line's drift counts with the units on it, A then B} -body {
+    lmap line {vrefp vrefn vfp vfn} {
+        set drift [dict replace $::still $line 10]
+        list [format %.4f [testframe::predicted_steps A 800000 25000 $drift]] \
+            [format %.4f [testframe::predicted_steps B 800000 25000 $drift]]
+    }
+} -result {{0.0004 0.0000} {0.0124 0.0128} {0.0000 0.0128} {0.0128 0.0000}}
+test testframe-1.7 {drift of vfn in A and of vfp in B, read from a file} -body {
+    worst_case tf_drift.txt
+} -result 0.000
+test testframe-1.8 {ratio error from the null codes, both orders} -body {
     list [format %.4f [testframe::ratio_error_pct 18 14]] \
         [format %.4f [testframe::ratio_error_pct 14 18]] [testframe::ratio_error_pct 16 16]
 } -result {6.6667 -5.8824 0.0}
-test testframe-1.7 {worst of unequal errors in both orders} -body {
+test testframe-1.9 {worst of unequal errors in both orders} -body {
     list [testframe::worst {{1 A 0 0 0.3} {2 B 0 0 -0.7}}] \
         [testframe::worst {{1 A 0 0 -0.7} {2 B 0 0 0.3}}]
 } -result {0.7 0.7}
-test testframe-1.8 {main prints every figure} -body {
+test testframe-1.10 {main prints every figure} -body {
     main_case tf_exact.txt
 } -output {move_a_uv = 36
 predicted_a_uv = 0.0
 move_b_uv = -72
-predicted_b_uv = -0.0
+predicted_b_uv = 0.0
 unit_uv = 360.0
 attenuation = 0.0144
 null_a = 18

@@ -4,11 +4,13 @@ namespace eval testframe {}
 source [file join [file dirname [info script]] records.tcl]
 
 # Lines of "frame phase_before phase_after bit4 bit3 bit2 bit1 bit0 move_uv null_step_uv
-# full_span_uv fine_span_uv", one a test frame. Returns a dict per frame with its type (A or
-# B), null code, P move, N null step and the two on-chip reference spans.
+# full_span_uv fine_span_uv vrefp_drift_uv vrefn_drift_uv vfp_drift_uv vfn_drift_uv", one a
+# test frame. Returns a dict per frame with its type (A or B), null code, P move, the top-plate
+# step of one fine unit, the reference spans after the step and each line's drift across it.
 proc testframe::read_frames {path} {
     set names {frame phase_before phase_after bit4 bit3 bit2 bit1 bit0
-        move_uv null_step_uv full_span_uv fine_span_uv}
+        move_uv null_step_uv full_span_uv fine_span_uv
+        vrefp_drift_uv vrefn_drift_uv vfp_drift_uv vfn_drift_uv}
     set frames {}
     foreach record [records::load $path "test frames" $names] {
         lassign $record number line
@@ -33,7 +35,8 @@ proc testframe::read_frames {path} {
             error "frame $frame has a reference span that is not positive"
         }
 
-        # The first N step is 8 fine units, upward when the first decision kept bit 4
+        # The first N step is 8 fine units against the P plate, upward when the first
+        # decision kept bit 4
         set step $field(null_step_uv)
         if {$step == 0 || ($step > 0) != ($field(bit4) == 1)} {
             error "frame $frame: the first null step of $step uV does not follow bit 4"
@@ -46,7 +49,9 @@ proc testframe::read_frames {path} {
         lappend frames [dict create frame $frame \
             type [expr {$field(phase_after) == 1 ? "A" : "B"}] null $null \
             move $field(move_uv) unit [expr {abs($step) / 8.0}] \
-            full $field(full_span_uv) fine $field(fine_span_uv)]
+            full $field(full_span_uv) fine $field(fine_span_uv) \
+            drift [dict create vrefp $field(vrefp_drift_uv) vrefn $field(vrefn_drift_uv) \
+                vfp $field(vfp_drift_uv) vfn $field(vfn_drift_uv)]]
     }
     if {[llength $frames] == 0} {
         error "no test frames in $path"
@@ -54,11 +59,20 @@ proc testframe::read_frames {path} {
     return $frames
 }
 
-# Settled P move in fine steps: the coarse LSB goes down by the full span and the 32 fine
-# units up by the fine span in type A, the reverse in type B
-proc testframe::predicted_steps {type full fine} {
-    set move [expr {32.0 - double($full) / $fine}]
-    return [expr {$type eq "A" ? $move : -$move}]
+# Settled P move in fine steps. Each P bottom plate goes from the level of its line before
+# the step to the level of its line after it: in type A the 32 fine units from vfn to vfp and
+# the coarse LSB from vrefp to vrefn, in type B the reverse, while the other 31 coarse units
+# stay on vrefn. Spans are taken after the step, so a line's drift across it adds in.
+proc testframe::predicted_steps {type full fine drift} {
+    set full [expr {double($full)}]
+    dict with drift {
+        if {$type eq "A"} {
+            set sum [expr {32 * ($fine + $vfn) + ($vrefp - $full) + 31 * $vrefn}]
+        } else {
+            set sum [expr {32 * ($vfp - $fine) + ($full + $vrefn) + 31 * $vrefn}]
+        }
+    }
+    return [expr {$sum / $fine}]
 }
 
 # Per frame: measured and predicted move in uV, and their difference in fine steps
@@ -68,7 +82,8 @@ proc testframe::errors {frames} {
         set unit [dict get $record unit]
         set type [dict get $record type]
         set move [dict get $record move]
-        set steps [testframe::predicted_steps $type [dict get $record full] [dict get $record fine]]
+        set steps [testframe::predicted_steps $type [dict get $record full] \
+            [dict get $record fine] [dict get $record drift]]
         set predicted [expr {$unit * $steps}]
         lappend result [list [dict get $record frame] $type $move $predicted \
             [expr {($move - $predicted) / $unit}]]
