@@ -21,7 +21,8 @@
 * The logic's outputs are all low in the operating point, so at time zero the top switches,
 * the fine gates and the bootstrapped switches close at once and pull the reference about
 * 50 mV off. Reset is held for 1 us, until the ladders are back within 0.4 mV, so that the
-* test frames see a settled reference as they would on a tester.
+* test frames see a settled reference as they would on a tester. Like test_level, this
+* replaces the harness's value because it comes after the include.
 .param trst=1u
 .csparam tclk_c={tclk}
 .csparam duty_c={duty}
