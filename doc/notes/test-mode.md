@@ -61,6 +61,8 @@ The attenuation gives Ctot = C / 0.01391 = 2.81 pF, or about 72 units, with C = 
 
 The null codes of this one pair differ by one code and read -1.54%, while the on-chip levels give -0.0034%. At code 16 the top plates stood 0.035 steps apart in the A frame and 0.067 steps apart the other way in the B frame, so the null lay right at the edge between codes 15 and 16 and the two frames fell on either side of it. This is the quantization described above, and ngspice has no noise in a transient to dither it.
 
+The row is held at tt only. Once, outside the row, `signoff sim signoff/hingeref_sar.toml test_frame --corner ss_cold,ff_hot -j 2 --out build/run-tf-corners` on commit 8c93e5b (schematic with the extracted array) gave a move error of 0.032 steps at ss_cold and 0.017 at ff_hot, with null codes 15 (A) and 16 (B) at both corners.
+
 ### A wrong termination tie
 
 With the P fine termination tied to vfn in a scratch copy (`fine_p5` replaced by `vss` at `xfine_p` in `spice/hingeref_sar.spice`), the same command (`--out build/run-tf-term`) gave P moves of -384.7 uV (A) and +135.1 uV (B) against predictions of -31.1 and -222.7 uV, a move error of 1.018 steps, and null codes 14 (A) and 17 (B), which read -4.48%. No conversion can show that tie, because the logic holds the P termination at vfn in every conversion (`fine_p[5]` is 0). The row's limit of 0.25 steps lies a factor of four below the tie and about ten times above the correct circuit.
