@@ -61,7 +61,7 @@ The attenuation gives Ctot = C / 0.01391 = 2.81 pF, or about 72 units, with C = 
 
 The null codes of this one pair differ by one code and read -1.54%, while the on-chip levels give -0.0034%. At code 16 the top plates stood 0.035 steps apart in the A frame and 0.067 steps apart the other way in the B frame, so the null lay right at the edge between codes 15 and 16 and the two frames fell on either side of it. This is the quantization described above, and ngspice has no noise in a transient to dither it.
 
-The row is held at tt only. Once, outside the row, `signoff sim signoff/hingeref_sar.toml test_frame --corner ss_cold,ff_hot -j 2 --out build/run-tf-corners` on commit 8c93e5b (schematic with the extracted array) gave a move error of 0.032 steps at ss_cold and 0.017 at ff_hot, with null codes 15 (A) and 16 (B) at both corners.
+The row is held at tt only. Once, outside the row, `signoff sim signoff/hingeref_sar.toml test_frame --corner ss_cold,ff_hot -j 2 --out build/run-tf-corners` on commit a8b1453 (schematic with the extracted array) gave a move error of 0.032 steps at ss_cold and 0.017 at ff_hot, with null codes 15 (A) and 16 (B) at both corners.
 
 ### A wrong termination tie
 
