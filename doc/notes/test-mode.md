@@ -31,7 +31,7 @@ Let the ratio be (vfp - vfn) / (vrefp - vrefn) = (1 + e) / 32. The P move is the
 
     e = D / (64 - D)
 
-One code of D is 1/64 of the ratio, or 1.56%, three times the ±0.5% of the ratio row, so a single pair of frames says little. The comparator noise (102 uV rms at its input at tt in the README, an estimate from .noise, or 0.3 fine steps) dithers the codes, and the mean of many frames resolves a fraction of a code. Each mean then sits half a code below the move plus offset. For example, with an offset of 2.3 steps and e = +1% (m = 0.317 steps), a thousand pairs give mean codes of about 18.117 (A) and 17.483 (B), so D = 0.634 and e = 0.634 / 63.366 = +1.00%.
+One code of D is 1/64 of the ratio, or 1.56%, three times the ±0.5% of the ratio row, so a single pair of frames says little. The comparator noise (102 uV rms at its input at tt in the README, an estimate from .noise, or 0.3 fine steps) dithers the codes, and the mean of many frames resolves a fraction of a code. Each mean then sits half a code below the move plus offset. For example, with an offset of 2.3 steps and e = +1% (m = 0.317 steps), a thousand pairs give mean codes of about 18.117 (A) and 17.483 (B), so D = 0.634 and e = 0.634 / 63.366 = +1.00%. The dither is thin, though. By hand, Gaussian noise of 0.3 steps leaves the mean of a quantised code up to about 0.06 code off that half-code rule, depending on where the move plus offset falls between two codes, so D can be up to about 0.12 code (0.19% of ratio) off even after long averaging.
 
 ## Transistor run
 
