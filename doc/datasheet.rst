@@ -104,17 +104,17 @@ what the comparator sees. Frames alternate A, B, A and so on, from the first tes
 A tester reads the stream at the rising edges of clk. Every change of test_phase starts a frame,
 whose five decisions come out on test_bit in that cycle and the four cycles after it, MSB first.
 test_phase is 1 in A frames and 0 in B frames. The five bits form the null code (0 to 31) of the
-frame. With the mean null codes over many frames,
+frame. With the ratio written as (1 + e) / 32, the P step is 32 e / (1 + e) fine steps, up in A
+frames and down in B frames, and the comparator's offset shifts both null codes alike. From the
+mean null codes over many frames, D = mean A - mean B, the ratio error is
 
-   ratio error = (mean A - mean B) / 64
+   e = D / (64 - D)
 
-as a fraction of 1/32, because one null code is one fine unit at the top plate and the P step is
-32 times the ratio error in fine units, with opposite signs in A and B. The comparator's offset
-shifts both codes alike and cancels, and its noise dithers the codes, so averaging a few hundred
-frames resolves a few hundredths of a percent. For example, the logic bench sets a ratio error
-of +1.5%, a 1 mV offset and 150 uV of noise on the model, and reads mean codes of 13.233 in A
-frames and 12.225 in B frames over 128 frames of each type, which gives
-(13.233 - 12.225) / 64 = +1.575%.
-test_mode is sampled at the end of each frame's last trial, so the first test frame is the frame
-after the one in which it rises. Leave the first frame pair out of the average if the reference
-has just been switched on.
+One code of D is about 1.6% of ratio, so a single pair of frames says little. The comparator's
+noise (about 0.3 fine steps) dithers the codes, and the mean of a few hundred frames resolves a
+few tenths of a code or better. For example, the logic bench sets e = +1.5%, a 1 mV offset and
+150 uV of noise on the model, and reads mean codes of 13.233 in A frames and 12.225 in B frames
+over 128 frames of each type, which gives e = 1.008 / 62.992 = +1.60%. Because the dither is
+thin, D can stay up to about 0.12 code (0.19% of ratio) off even after long averaging
+(doc/notes/test-mode.md). test_mode is sampled at the end of each frame's last trial, so the
+first test frame is the frame after the one in which it rises.

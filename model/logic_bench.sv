@@ -111,12 +111,13 @@ module logic_bench;
         last_phase = test_phase;
     end
 
-    // Test mode on a known ratio error, with an offset and noise on the comparator. The null
-    // points sit at 16 + 32 e - offset/step in A frames and 16 - 32 e - offset/step in B
-    // frames, where step is one N fine unit at the top plate, so (A - B) / 64 recovers e. The
-    // search truncates, so with noise as dither the mean code lies half a code below its point.
+    // Test mode on a known ratio error e, the ratio being (1 + e) / 32, with an offset and noise
+    // on the comparator. The P step is m = 32 e / (1 + e) fine steps, so the null points sit at
+    // 16 + m - offset/step in A frames and 16 - m - offset/step in B frames, where step is one
+    // N fine unit at the top plate, and D = A - B recovers e = D / (64 - D). The search
+    // truncates, so with noise as dither the mean code lies half a code below its point.
     task automatic check_test_mode(input real ratio_error, input int pairs);
-        real span, step, expected_a, expected_b, mean_a, mean_b, recovered;
+        real span, step, move, expected_a, expected_b, mean_a, mean_b, recovered;
         int result;
         span = 0.8 / 32.0 * (1.0 + ratio_error);
         adc.core.vfp = 0.55 + span / 2.0;
@@ -124,8 +125,9 @@ module logic_bench;
         adc.core.offset_v = 1.0e-3;
         adc.core.noise_v = 150.0e-6;
         step = adc.core.cap[1][10] * span / adc.core.total_cap(1);
-        expected_a = 15.5 + 32.0 * ratio_error - adc.core.offset_v / step;
-        expected_b = 15.5 - 32.0 * ratio_error - adc.core.offset_v / step;
+        move = 32.0 * ratio_error / (1.0 + ratio_error);
+        expected_a = 15.5 + move - adc.core.offset_v / step;
+        expected_b = 15.5 - move - adc.core.offset_v / step;
 
         null_sum = '{0, 0};
         null_count = '{0, 0};
@@ -139,7 +141,7 @@ module logic_bench;
                         null_count[1], pairs));
         mean_a = null_sum[0] / real'(null_count[0] > 0 ? null_count[0] : 1);
         mean_b = null_sum[1] / real'(null_count[1] > 0 ? null_count[1] : 1);
-        recovered = (mean_a - mean_b) / 64.0;
+        recovered = (mean_a - mean_b) / (64.0 - (mean_a - mean_b));
         $display("test mode: ratio error %.3f %%, null codes A %.3f B %.3f, recovered %.3f %%",
                  100.0 * ratio_error, mean_a, mean_b, 100.0 * recovered);
         check($abs(mean_a - expected_a) < 0.25,
