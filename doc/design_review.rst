@@ -46,7 +46,11 @@ extracted once it was drawn).
      - serious
      - Each test frame nulls the offset with a 5-bit search on the N fine array, and the ratio
        is the difference of the A and B null codes.
-     - The logic bench with a 1 mV offset and a known ratio error (test mode not built yet).
+     - The ``logic`` bench (row ``logic_bench``) runs the test mode on the model with a 1 mV
+       offset, 150 uV of noise and ratio errors of +1.5% and -0.8%, reads the null codes from
+       ``test_bit`` and ``test_phase`` as a tester does, and recovers +1.60% and -0.82% from
+       128 frames of each type. The ``test_frame`` bench runs one A and one B frame on
+       transistors.
    * - R5
      - The CI budget left out the flow and the array extraction on the critical path.
      - minor
@@ -72,7 +76,9 @@ extracted once it was drawn).
      - serious
      - A typical-corner transistor run of one type A and one type B frame, checked against the
        top-plate move predicted from the ratio and the array weights.
-     - Not built yet, listed under ``test_mode`` in ``signoff/pending``.
+     - Row ``test_frame`` (at most 0.25 fine steps at tt, whole converter on transistors with
+       the extracted array): 0.022 steps on the circuit, 1.018 with the P fine termination tied
+       to vfn in a scratch copy (``doc/notes/test-mode.md``).
    * - S4
      - The phase-margin bench drives the buffers from ideal sources, while in the converter
        they see a ladder tap of 7.5 kOhm that adds a pole and takes most of the margin.
