@@ -40,6 +40,8 @@ echo "offset_high_mv = $&offset_high"
 echo "vfp_v = $&v(vfp)"
 echo "vfn_v = $&v(vfn)"
 echo "vcm_v = $&v(vcm)"
+echo "vrefp_v = $&v(vrefp)"
+echo "vrefn_v = $&v(vrefn)"
 echo "supply_ua = $&supply"
 echo "reference_ua = $&reference"
 .endc
