@@ -1,0 +1,2 @@
+.LIB dio_tt
+.ENDL dio_tt
