@@ -7,7 +7,6 @@ source [file join $here measure spectrum.tcl]
 source [file join $here measure linearity.tcl]
 
 namespace eval model {
-    variable lsb [expr {1.6 / 1024}]
     variable points 4096
     variable cycles 1949
     variable level_dbfs -1.0
@@ -279,22 +278,21 @@ proc model::run_model {name parameters mode} {
     model::write_parameters $params $parameters
     set log [file join $folder $name.log]
     set vvp [file join $root build model model.vvp]
-    if {[catch {exec vvp -n $vvp +params=$params {*}$mode > $log 2>@1} message]} {
-        error "the model failed in the $name run, see $log"
+    if {[catch {exec vvp -n $vvp +params=$params {*}$mode > $log 2>@1}]} {
+        set reason [lsearch -inline -regexp [split [model::read_text $log] \n] {Error}]
+        error "the model failed in the $name run ([string trim $reason]), see $log"
     }
 }
 
 proc model::main {} {
     variable root
     variable folder
-    variable lsb
     variable points
     variable cycles
     variable level_dbfs
     variable ratio_samples
     variable array_seed
     variable model_seed
-    variable groups
 
     set root [pwd]
     set folder [model::environment SIGNOFF_DIR]

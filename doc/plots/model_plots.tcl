@@ -25,7 +25,7 @@ proc main {arguments} {
     set prefix [expr {$title eq "" ? "" : "$title: "}]
 
     plot [subst {
-        set terminal pngcairo size 640,420 font ",9"
+        set terminal pngcairo noenhanced size 640,420 font ",9"
         set output "[file join $output model_linearity.png]"
         set datafile commentschars "*"
         set multiplot layout 2,1 title "${prefix}code edges on the model, end-point fit"
@@ -40,7 +40,7 @@ proc main {arguments} {
     }]
 
     plot [subst {
-        set terminal pngcairo size 640,360 font ",9"
+        set terminal pngcairo noenhanced size 640,360 font ",9"
         set output "[file join $output model_spectrum.png]"
         set datafile commentschars "*"
         set title "${prefix}4096-point spectrum of a -1 dBFS sine on the model, no window"
