@@ -66,3 +66,18 @@ Note that the 16 fixed seeds give a ratio sigma near 0.05%, while 64 seeds of th
 ## Time
 
 The bench prints its own times. At tt it took 825 s on one core, 215 s of block runs (fine_settle about 145 s and comparator_offset about 60 s, from the times of their logs), 556 s of ramp and 54 s of model. ss_hot and ff_hot ran at the same time and ss_cold alone, all beside other work on the machine, and took 1040 to 1090 s, of which the ramp took 713 to 739 s. The same tt run on commit 1e19967 (`--out build/run-model-tt-head`) gave the same figures to the last digit in 981 s, with 668 s of ramp. The bench's `minutes` is 25 for that reason.
+
+## Planted fault on the model's parameters
+
+The planted fault `tests/faults/ladder_fine_tap.patch` takes vfp from tap 14 of ladder_fine instead of tap 13. The sign-off catches it on the short ratio bench at every corner, and it moves the model's figures too. The model bench was run once at tt on a copy of commit 79d4a95 with the patch applied (`make netlists logic model layout`, then `signoff sim signoff/hingeref_sar.toml model --corner tt -j 1 --out build/run-model-fault`):
+
+| Figure at tt | Circuit | With the fault |
+|---|---|---|
+| ratio_error_pct | 0.0023 | 50.003 |
+| sndr_db | 59.10 | 40.19 |
+| sfdr_db | 73.33 | 50.67 |
+| dnl_lsb | 0.390 | 1 (missing codes) |
+| inl_lsb | 0.329 | 14.64 |
+| code_difference_lsb | 0 | 1 |
+
+The agreement row still holds with the fault, because the transistors and the model both carry the wrong ratio. The sndr row catches it, but the fault's sign-off entry reruns the ratio row, which takes seconds a corner, rather than the model bench, which takes about 15 minutes a corner.
