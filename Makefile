@@ -9,10 +9,10 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists logic model synth layout test array-check ramp-tt mismatch signoff crossings clean
+.PHONY: all netlists logic model layout flow test array-check ramp-tt mismatch signoff crossings clean
 KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-all: netlists logic model synth layout
+all: netlists logic model layout flow
 
 # Leaf cells from xschem
 netlists: $(NETLISTS)
@@ -26,9 +26,8 @@ build/spice/%.spice: xschem/%.sch
 	@test -s $@ || { cat build/spice/$*.log; echo "Error: no netlist for $*"; exit 1; }
 	@! grep -q "IS MISSING" $@ || { echo "Error: $@ has missing devices"; rm -f $@; exit 1; }
 
-# RTL for d_cosim, and the kit-cell netlist for the power bench
+# RTL for d_cosim
 logic: build/logic/sar_logic.vvp
-synth: build/synth/sar_logic.spice
 
 build/logic/sar_logic.vvp: rtl/sar_logic.sv
 	@mkdir -p build/logic
@@ -42,12 +41,8 @@ build/model/model.vvp: $(MODEL_SOURCES) model/model_bench.sv
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
-build/synth/sar_logic.v: rtl/sar_logic.sv flow/synth.tcl
-	@mkdir -p build/synth
-	TMPDIR=/tmp yosys -q -c flow/synth.tcl -l build/synth/yosys.log
-
-build/synth/sar_logic.spice: build/synth/sar_logic.v flow/netlist_spice.tcl
-	tclsh flow/netlist_spice.tcl $< $(KIT_CELLS) $@
+# Placed and routed logic, and its kit-cell netlist for the power bench
+include flow/flow.mk
 
 # Capacitor array drawn in Magic; the PNG in doc/ comes from layout/cdac_png.py
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc

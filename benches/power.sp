@@ -2,7 +2,7 @@
 
 .include spice/comparator.spice
 .include spice/reference.spice
-.include build/synth/sar_logic.spice
+.include build/flow/sar_logic.spice
 .include spice/hingeref_sar.spice
 
 .option method=gear reltol=1e-4
