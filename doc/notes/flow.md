@@ -1,0 +1,49 @@
+# Place and route of sar_logic
+
+sar_logic goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) from the RTL to detailed routing, fill and the final reports. `make flow` runs it, and `make all` includes it. It reads `flow/config.mk` and `flow/sar_logic.sdc`, writes everything under `build/flow`, and takes two to three minutes on two cores. Any change to the RTL or a file of the flow reruns it from synthesis. The flow fails the build when a step of ORFS fails. A layout with route violations or negative slack still builds, and the `flow` bench then fails its rows.
+
+| File | Contents |
+|---|---|
+| `flow/flow.mk` | the `flow` target, and the conversion of the routed netlist to SPICE |
+| `flow/config.mk` | ORFS configuration |
+| `flow/sar_logic.sdc` | clock, derates, port delays and loads |
+| `flow/make_tracks.tcl`, `flow/fastroute.tcl` | routing tracks and the global router's layer adjustment |
+| `flow/corner_slack.tcl` | worst setup and hold slack of each corner after extraction (`6_corner_slack.rpt`) |
+| `flow/netlist_spice.tcl` | the routed netlist as a SPICE subcircuit of kit cells |
+
+## Corners and repair
+
+Every step times two corners at once, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), so that setup and hold are repaired together (`CORNERS = slow fast` with `SLOW_LIB_FILES` and `FAST_LIB_FILES`). Timing repair aims at 0.1 ns of setup and hold slack. The SDC sets a 5% derate on every delay (`set_timing_derate -early 0.95 -late 1.05`), in every step. The final figures are timed on the parasitics that OpenRCX extracts from the routed layout.
+
+The clock tree leaves hold eight registers at most (`CTS_CLUSTER_SIZE`), because Liberty's fanout limit of 8 applies to the tree too. The platform's routing tracks miss the cells' grid, so the flow lays its own at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and the global router keeps 30% of each layer free for the detailed router. Fill cells are `sg13g2_fill_1` and `sg13g2_fill_2` only.
+
+## Port constraints
+
+The clock is 64 MHz (15.625 ns) on `clk`. The analog side fixes the port budgets.
+
+| Ports | Delay | Reason |
+|---|---|---|
+| `dec` in | max 11.72 ns, min 7.81 ns | The latch fires at the falling edge, so dec cannot change before half a period. The comparator gets the first half of the low phase, three times its slowest decision time (1.22 ns at ss_cold), and the logic the second half. |
+| `rst_n`, `test_mode` in | max 7.81 ns, min 0 | driven by logic of the same clock outside the converter, half a period each |
+| DAC lines, `sample`, `track`, `comp_en`, `fine_en` out | max 14.125 ns, min 0 | They must reach the drivers within 1.5 ns of the rising edge. With the RTL logic, `trial_timing` at ss_cold and a 45% high phase put the second preamplifier right 3.0 ns before the latch fires (`make crossings`, `runs/crossings/results.txt`), and the logic may take half of that margin. |
+| `code`, `valid`, `test_bit`, `test_phase` out | max 7.81 ns, min 0 | taken by logic of the same clock outside, half a period each |
+
+The DAC lines are loaded with 20 fF (one driver input and about 100 um of wire), the four phase lines with 50 fF, and the result lines with 10 fF. The inputs are driven by `sg13g2_buf_1`. There is no clock uncertainty, because the DAC budget counts from the edge that launches the lines and the register-to-register paths have over 10 ns of slack.
+
+The DAC lines are decoded from registers by a multiplexer between the conversion and the test frame, so the path from the test-frame registers (`stepped`, `type_b`, `testing`) through that decode to an output is the critical one. Its clock tree latency (0.36 ns), clock-to-output (0.32 ns), decode and output buffer take 1.45 ns at the slow corner. This sets the setup figure below, and the flow's repair could not shorten it further. With a 0.1 ns clock uncertainty in the SDC the slack was negative, and neither a denser nor a sparser core nor a larger repair margin made it positive (runs/attempts/flow_setup_slack-1.md). The decode gates take 0.56 ns of the final worst path, which registered DAC outputs in the RTL would take off it.
+
+## Results
+
+`signoff sim signoff/hingeref_sar.toml flow --corner tt --out build/run-flow` on the flow's layout (the bench reads the reports of `make flow` and reruns it when they are stale):
+
+| Figure | Value | Row |
+|---|---|---|
+| route violations after detailed routing | 0 | flow_violations, at most 0 |
+| worst setup slack, slow and fast (ns) | 0.0464 (slow; fast 0.9085) | flow_setup_slack, at least 0 |
+| worst hold slack, slow and fast (ns) | 0.1901 (fast; slow 0.4554) | flow_hold_slack, at least 0 |
+
+The layout holds 277 cells (4345 um2, 51% of the core) on a die of 128.6 um by 128.6 um, with 0.92 pF of extracted wire capacitance. Three full runs of the same inputs gave the same figures.
+
+## Netlist for the power bench
+
+The power bench simulates the routed netlist on transistors. `flow/netlist_spice.tcl` turns `6_final.v` into `build/flow/sar_logic.spice` with the port order of `spice/sar_logic_cosim.spice`, and adds each net's extracted wire capacitance from `6_final.spef`, lumped to vss. The flow leaves fill cells out of `6_final.v`, and the kit's fill subcircuits are empty anyway. Antenna diodes would stay in and come from the kit's SPICE, but this layout has none. Clock tree load cells leave their output open, and each such output gets a node of its own.
