@@ -47,3 +47,13 @@ The layout holds 277 cells (4345 um2, 51% of the core) on a die of 128.6 um by 1
 ## Netlist for the power bench
 
 The power bench simulates the routed netlist on transistors. `flow/netlist_spice.tcl` turns `6_final.v` into `build/flow/sar_logic.spice` with the port order of `spice/sar_logic_cosim.spice`, and adds each net's extracted wire capacitance from `6_final.spef`, lumped to vss. The flow leaves fill cells out of `6_final.v`, and the kit's fill subcircuits are empty anyway. Antenna diodes would stay in and come from the kit's SPICE, but this layout has none. Clock tree load cells leave their output open, and each such output gets a node of its own.
+
+`signoff sim signoff/hingeref_sar.toml power --corner tt -j 1 --out build/run-power` on the routed netlist gave total_mw = 0.978 (supply 0.951, reference 0.027) in 34.6 min and converted 341 and 682 exactly. To see where the rise over the Yosys netlist comes from, the deck of that run was copied and run in plain ngspice with two other views of the logic. The first two rows below ran at the same time, the third alone and later, all on a shared machine and with the schematic leaf cells and extracted array of the power bench.
+
+| Logic in the power bench | total_mw | supply_mw | Wall time |
+|---|---|---|---|
+| Yosys netlist of the same RTL, 182 cells (the scripts of commit c6cda73) | 0.914 | 0.888 | 16.8 min |
+| routed netlist without wire capacitance, 277 cells | 0.964 | 0.937 | 26.7 min |
+| routed netlist with wire capacitance, as the bench runs it | 0.978 | 0.951 | 31.8 min |
+
+The cells that the flow adds (clock tree, hold and repair buffers) cost 50 uW, and the wires 14 uW. The power row keeps 22 uW of margin. The bench now takes about twice as long as with the Yosys netlist, close to its 40 minute limit on this machine.
