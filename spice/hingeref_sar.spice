@@ -1,6 +1,6 @@
 * hingeref-sar converter top
 * Needs the leaf cells, spice/comparator.spice, spice/reference.spice and one view of sar_logic
-* (spice/sar_logic_cosim.spice for RTL, build/synth/sar_logic.spice for kit cells).
+* (spice/sar_logic_cosim.spice for RTL, build/flow/sar_logic.spice for the routed kit cells).
 
 .subckt hingeref_sar vdd vss vrefp vrefn vinp vinn clk rst_n test_mode
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid test_bit test_phase
