@@ -37,9 +37,9 @@ build/logic/sar_logic.vvp: rtl/sar_logic.sv
 MODEL_SOURCES := rtl/sar_logic.sv model/sar_analog.sv model/hingeref_sar_model.sv
 model: build/model/model.vvp
 
-build/model/model.vvp: $(MODEL_SOURCES) model/model_bench.sv
+build/model/model.vvp: $(MODEL_SOURCES) model/model_bench.sv model/bench_frame.svh
 	@mkdir -p build/model
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I model -o $@ $(MODEL_SOURCES) model/model_bench.sv
 
 # Placed and routed logic, and its kit-cell netlist for the power bench
 include flow/flow.mk

@@ -18,7 +18,7 @@ proc fail {message} {
 
 foreach {bench sources arguments figure} $runs {
     set image [file join $work $bench.vvp]
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} output]} {
+    if {[catch {exec iverilog -g2012 -I model -o $image {*}$sources 2>@1} output]} {
         fail "$bench does not compile: $output"
     }
     if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {

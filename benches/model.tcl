@@ -28,13 +28,7 @@ proc model::environment {name} {
 }
 
 proc model::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [records::read_text $path file]
 }
 
 proc model::write_text {path text} {

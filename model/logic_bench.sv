@@ -5,24 +5,10 @@
 
 module logic_bench;
 
-    localparam real PERIOD = 15.625;
-    localparam real COMMON_MODE = 0.6;
-    localparam real LSB = 1.6 / 1024.0;
-
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       test_mode = 1'b0;
-    real        vinp = COMMON_MODE;
-    real        vinn = COMMON_MODE;
-    logic [9:0] code;
-    logic       valid, test_bit, test_phase;
+    `include "bench_frame.svh"
 
     int failures = 0;
     int checks = 0;
-
-    hingeref_sar_model adc (.*);
-
-    always #(PERIOD / 2) clk = !clk;
 
     task automatic check(input logic condition, input string what);
         checks++;
@@ -30,14 +16,6 @@ module logic_bench;
             failures++;
             $display("FAIL at %0t ps: %s", $time, what);
         end
-    endtask
-
-    // One conversion, called just after valid rises so that the next frame samples this input
-    task automatic convert(input real difference, output int result);
-        vinp = COMMON_MODE + difference / 2.0;
-        vinn = COMMON_MODE - difference / 2.0;
-        @(posedge valid);
-        #1 result = code;
     endtask
 
     // Returns 1 ns into the next cycle of the frame counter that has the given number

@@ -72,6 +72,6 @@ test model-3.2 {a header without any mismatch variant fails} -body {
 test model-3.3 {a header library that cannot be read fails} -body {
     set path [header [list ".lib [file join $cases no_such.lib] cap_typ"]]
     model::mismatch_header $path 7 [makeFile {} sampled.spice]
-} -returnCodes error -match glob -result {cannot read *no_such.lib}
+} -returnCodes error -match glob -result {no file at *no_such.lib}
 
 cleanupTests

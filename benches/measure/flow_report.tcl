@@ -1,17 +1,13 @@
 # Route violations and worst slack of the placed and routed sar_logic, from the flow's reports
 
+source [file join [file dirname [info script]] records.tcl]
+
 namespace eval flow_report {
     variable corners {slow fast}
 }
 
 proc flow_report::read_text {path} {
-    if {![file readable $path]} {
-        error "no flow report at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [records::read_text $path "flow report"]
 }
 
 # Corner slack report of flow/corner_slack.tcl: a line "corner NAME", then "setup NS" and

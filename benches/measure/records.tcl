@@ -1,15 +1,21 @@
 # Whitespace-separated records written by a bench, one a line; comments start with *
 namespace eval records {}
 
-# Returns a list of {line_number fields}. Every record must have the named fields, and a
-# missing file fails with "no WHAT at PATH".
-proc records::load {path what names} {
+# Whole text of a file; a missing one fails with "no WHAT at PATH"
+proc records::read_text {path what} {
     if {![file readable $path]} {
         error "no $what at $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Returns a list of {line_number fields}. Every record must have the named fields, and a
+# missing file fails with "no WHAT at PATH".
+proc records::load {path what names} {
+    set text [records::read_text $path $what]
 
     set result {}
     set number 0

@@ -2,7 +2,7 @@
 
 hingeref-sar is a 10-bit, 4 MS/s fully differential SAR ADC for the I/Q baseband of a sub-GHz receiver, built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 85 C). The bench supplies the reference (vrefp = 1.0 V, vrefn = 0.2 V), so the full scale is ±0.8 V differential and one LSB is 1.5625 mV. A 64 MHz clock gives 16 cycles a conversion.
 
-The DAC uses the scaled-reference technique. Each side has a coarse array of 32 cap_cmim units that samples the input on its bottom plates and resolves the upper five bits against the full reference, and a fine array of 32 identical units on the same top plate that resolves the lower five bits against a reference scaled by exactly 1/32. The fine reference is made by two folded-cascode Miller buffers, biased from an rppd replica of the ladders, that copy a 0.3 V span of one rppd ladder onto a second ladder, whose taps 11 and 13 give vfn and vfp. Buffer offset therefore scales the span instead of setting the fine step. The fine arrays float through the five coarse trials, so a coarse step never kicks the fine taps. Both arrays of a side are one drawn cell (`cdac`), and every bench that holds it simulates its extraction. The real-number model, the test mode's ratio frames, the logic bench and the flow are not built yet.
+The DAC uses the scaled-reference technique. Each side has a coarse array of 32 cap_cmim units that samples the input on its bottom plates and resolves the upper five bits against the full reference, and a fine array of 32 identical units on the same top plate that resolves the lower five bits against a reference scaled by exactly 1/32. The fine reference is made by two folded-cascode Miller buffers, biased from an rppd replica of the ladders, that copy a 0.3 V span of one rppd ladder onto a second ladder, whose taps 11 and 13 give vfn and vfp. Buffer offset therefore scales the span instead of setting the fine step. The fine arrays float through the five coarse trials, so a coarse step never kicks the fine taps. Both arrays of a side are one drawn cell (`cdac`), and every bench that holds it simulates its extraction. A real-number SystemVerilog model of the converter, driven by the product's own `sar_logic`, takes its parameters from block runs at each corner and gives the SNDR, SFDR and linearity that no transistor run can show in CI time. A production test mode measures the reference ratio with no precision source. The user's view, with the frame timing and the test mode, is in the [datasheet](doc/datasheet.rst).
 
 ![Drawn array](doc/cdac_layout.png)
 
@@ -27,10 +27,10 @@ The DAC uses the scaled-reference technique. Each side has a coarse array of 32 
 | vinp, vinn | input | differential input, common mode 0.6 V |
 | clk | input | 64 MHz conversion clock |
 | rst_n | input | asynchronous reset, active low |
-| test_mode | input | production test mode (only the raw decision stream so far) |
+| test_mode | input | production test mode, which measures the reference ratio (sampled once a frame) |
 | code[9:0] | output | offset binary, floor((vinp - vinn + 0.8 V) / 1.5625 mV), clipped to 0..1023 |
 | valid | output | high for one cycle a frame while code is stable |
-| test_bit, test_phase | output | raw decision and first decision of a frame, in test mode |
+| test_bit, test_phase | output | raw decisions of the ratio search and the frame type, in test mode |
 
 ## Results
 
@@ -68,11 +68,11 @@ The corner crossings (slow and cold, fast and hot at 1.08 V, slow transistors wi
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, tclsh and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, tclsh and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default). The plots in `doc/plots` are drawn with gnuplot, outside CI. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 On a fresh machine, these two commands do all the set-up themselves:
 
-    make ramp-tt     # builds the netlists, the layout, the RTL image and the kit-cell logic, then runs the ramp bench at tt
+    make ramp-tt     # builds the netlists, the layout, the RTL and model images and the routed logic, then runs the ramp bench at tt
     make test        # the tcltest suite of the measurement scripts
 
 `bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests and the array check, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage. In a fresh-clone run of commit 3de5a96 with the shared folder beside it and an empty HOME, both configurations ended SIGNOFF OPEN and the sign-off stage took 694 s on 8 cores.
@@ -92,8 +92,9 @@ Three longer runs stay out of CI, and their output is committed:
 | `rtl/` | `sar_logic.sv` |
 | `benches/` | ngspice decks, and `measure/` with the Tcl measurements they run |
 | `layout/` | the Magic script that draws `cdac`, and the script of its picture |
-| `flow/` | synthesis of the logic onto kit cells |
+| `model/` | the real-number model, its testbench, the logic bench and the reset test |
+| `flow/` | the OpenROAD flow of the logic, its SDC, and the routed netlist's conversion to SPICE |
 | `signoff/` | configurations, the copied lock and the pending list |
 | `runs/` | recorded mismatch and crossings runs, and the attempts at rows still missed |
 | `tests/` | tcltest files, `cases/` and the planted `faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet, design review table, design notes, and `plots/` with the scripts that draw them |
