@@ -50,14 +50,10 @@ module sar_logic (
     logic       testing;     // this frame measures the ratio
     logic       type_b;      // this test frame steps from the fine array to the coarse LSB
     logic       stepped;     // the P step has been made
+    logic       test_step;   // P fine array high, P coarse LSB low
     logic [4:0] null_code;
     logic [4:0] null_bit;
     logic [4:0] null_kept;
-
-    // Next state of the search and the test frame
-    logic [9:0] trial_d;
-    logic       testing_d, type_b_d, stepped_d, test_step_d;
-    logic [4:0] null_code_d;
 
     // Bit under trial in the current cycle, MSB in cycle 5; no bit outside the trials
     assign bit_index = LAST_TRIAL - cycle;
@@ -74,19 +70,6 @@ module sar_logic (
     assign null_bit  = 5'd1 << (LAST_NULL - cycle);
     assign null_kept = dec ? null_code : (null_code & ~null_bit);
 
-    assign trial_d = (cycle == LAST_TRIAL) ? START
-                   : (cycle > LAST_TRACK && cycle < LAST_TRIAL) ? trial_next : trial;
-
-    // Test frames come A and B in turn from the first one
-    assign testing_d   = (cycle == LAST_TRIAL) ? test_mode : testing;
-    assign type_b_d    = (cycle == LAST_TRIAL) ? (testing && test_mode && !type_b) : type_b;
-    assign stepped_d   = (cycle == LAST_TRIAL) ? 1'b0
-                       : (testing && cycle == STEP - 4'd1) ? 1'b1 : stepped;
-    assign null_code_d = (cycle == LAST_TRIAL) ? MID
-                       : (testing && cycle >= FIRST_NULL && cycle <= LAST_NULL)
-                         ? (null_kept | (null_bit >> 1)) : null_code;
-    assign test_step_d = stepped_d ^ type_b_d;
-
     // Frame counter and conversion
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -100,7 +83,6 @@ module sar_logic (
             valid   <= 1'b0;
         end else begin
             cycle   <= cycle + 4'd1;
-            trial   <= trial_d;
             sample  <= tracking_next;
             valid   <= !testing && (cycle == LAST_TRIAL);
 
@@ -118,12 +100,15 @@ module sar_logic (
                 comp_en <= (cycle >= LAST_TRACK) && (cycle < LAST_TRIAL);
             end
 
+            if (cycle > LAST_TRACK && cycle <= LAST_TRIAL)
+                trial <= (cycle == LAST_TRIAL) ? START : trial_next;
+
             if (!testing && cycle == LAST_TRIAL)
                 code <= decided;
         end
     end
 
-    // Test frame state and the tester's stream
+    // Test frames, A and B in turn from the first one
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             testing    <= 1'b0;
@@ -133,10 +118,17 @@ module sar_logic (
             test_bit   <= 1'b0;
             test_phase <= 1'b0;
         end else begin
-            testing   <= testing_d;
-            type_b    <= type_b_d;
-            stepped   <= stepped_d;
-            null_code <= null_code_d;
+            if (cycle == LAST_TRIAL) begin
+                testing   <= test_mode;
+                type_b    <= testing && test_mode && !type_b;
+                stepped   <= 1'b0;
+                null_code <= MID;
+            end else if (testing) begin
+                if (cycle == STEP - 4'd1)
+                    stepped <= 1'b1;
+                if (cycle >= FIRST_NULL && cycle <= LAST_NULL)
+                    null_code <= null_kept | (null_bit >> 1);
+            end
 
             // Raw decisions one cycle after each null trial; test_phase holds the frame type
             // (1 for A) from the first decision on, so it changes with every frame's first bit
@@ -151,28 +143,14 @@ module sar_logic (
         end
     end
 
-    // DAC lines, registered from the next state so that no decode sits between a flop and
-    // the drivers. In a conversion P follows the trial code and N its complement, with the
-    // fine terminations at their start state. In a test frame the P side holds its coarse LSB
+    // DAC lines. In a conversion P follows the trial code and N its complement, with the fine
+    // terminations at their start state. In a test frame the P side holds its coarse LSB
     // against its whole fine array, termination included, and steps between them; the N
     // coarse groups stay put while the N fine groups run the search.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            coarse_p <= START[9:5];
-            coarse_n <= ~START[9:5];
-            fine_p   <= {1'b0, START[4:0]};
-            fine_n   <= {1'b1, ~START[4:0]};
-        end else if (testing_d) begin
-            coarse_p <= {4'b0000, !test_step_d};
-            coarse_n <= 5'b11110;
-            fine_p   <= {6{test_step_d}};
-            fine_n   <= {1'b1, null_code_d};
-        end else begin
-            coarse_p <= trial_d[9:5];
-            coarse_n <= ~trial_d[9:5];
-            fine_p   <= {1'b0, trial_d[4:0]};
-            fine_n   <= {1'b1, ~trial_d[4:0]};
-        end
-    end
+    assign test_step = stepped ^ type_b;
+    assign coarse_p = testing ? {4'b0000, !test_step} : trial[9:5];
+    assign coarse_n = testing ? 5'b11110 : ~trial[9:5];
+    assign fine_p   = testing ? {6{test_step}} : {1'b0, trial[4:0]};
+    assign fine_n   = testing ? {1'b1, null_code} : {1'b1, ~trial[4:0]};
 
 endmodule

@@ -30,19 +30,21 @@ The clock is 64 MHz (15.625 ns) on `clk`. The analog side fixes the port budgets
 
 The DAC lines are loaded with 20 fF (one driver input and about 100 um of wire), the four phase lines with 50 fF, and the result lines with 10 fF. The inputs are driven by `sg13g2_buf_1`. There is no clock uncertainty, because the DAC budget counts from the edge that launches the lines and the register-to-register paths have over 10 ns of slack.
 
-Every output of sar_logic is a flip-flop, the DAC lines included, so the worst setup path runs from a flip-flop through the clock tree, its clock-to-output delay and an output buffer to a port. At the slow corner that is `fine_en`, with 0.40 ns to spare in the 1.5 ns budget. An earlier RTL decoded the DAC lines from registers by a multiplexer between the conversion and the test frame. The decode took 0.56 ns of that budget and left 0.046 ns of slack, and with a 0.1 ns clock uncertainty in the SDC the slack was negative whatever the core density or repair margin (runs/attempts/flow_setup_slack-1.md). The RTL now registers the DAC lines from the next state instead.
+The DAC lines are decoded from registers by a multiplexer between the conversion and the test frame, so the path from the test-frame registers (`stepped`, `type_b`, `testing`) through that decode to an output is the critical one. Its clock tree latency (0.36 ns), clock-to-output (0.32 ns), decode and output buffer take 1.45 ns at the slow corner. This sets the setup figure below, and the flow's repair could not shorten it further. With a 0.1 ns clock uncertainty in the SDC the slack was negative, and neither a denser nor a sparser core nor a larger repair margin made it positive (runs/attempts/flow_setup_slack-1.md). The decode gates take 0.56 ns of the final worst path.
+
+Registering the DAC lines from the next state takes the decode off that path, and was tried (commit 8527ea7). The flow then gave 0.4024 ns of setup slack (slow; fast 1.0432) and 0.1753 ns of hold slack (fast), with no route violation, but the layout grew from 277 to 326 cells, and the power bench on that routed netlist read 1.0396 mW at tt (supply 1.0124, reference 0.0272), over the power row's 1.0 mW (`signoff sim signoff/hingeref_sar.toml power --corner tt -j 1 --out build/run-power`, 51 minutes). The RTL keeps the decode, so the setup slack stays thin.
 
 ## Results
 
-`signoff sim signoff/hingeref_sar.toml flow --corner tt --out build/run-flow` on the flow's layout of commit 402b2a7 with the registered DAC lines (the bench reads the reports of `make flow` and reruns it when they are stale):
+`signoff sim signoff/hingeref_sar.toml flow --corner tt --out build/run-flow` on the flow's layout (the bench reads the reports of `make flow` and reruns it when they are stale):
 
 | Figure | Value | Row |
 |---|---|---|
 | route violations after detailed routing | 0 | flow_violations, at most 0 |
-| worst setup slack, slow and fast (ns) | 0.4024 (slow; fast 1.0432) | flow_setup_slack, at least 0 |
-| worst hold slack, slow and fast (ns) | 0.1753 (fast; slow 0.4202) | flow_hold_slack, at least 0 |
+| worst setup slack, slow and fast (ns) | 0.0464 (slow; fast 0.9085) | flow_setup_slack, at least 0 |
+| worst hold slack, slow and fast (ns) | 0.1901 (fast; slow 0.4554) | flow_hold_slack, at least 0 |
 
-The layout holds 326 cells. With the decoded DAC lines (commit 5405512) it held 277 cells on a die of 128.6 um by 128.6 um with 0.92 pF of extracted wire capacitance, and gave 0.0464 ns of setup slack and 0.1901 ns of hold slack. Three full runs of those inputs gave the same figures.
+The layout holds 277 cells (4345 um2, 51% of the core) on a die of 128.6 um by 128.6 um, with 0.92 pF of extracted wire capacitance. Three full runs of the same inputs gave the same figures.
 
 ## Netlist for the power bench
 
@@ -56,4 +58,4 @@ The power bench simulates the routed netlist on transistors. `flow/netlist_spice
 | routed netlist without wire capacitance, 277 cells | 0.964 | 0.937 | 26.7 min |
 | routed netlist with wire capacitance, as the bench runs it | 0.978 | 0.951 | 31.8 min |
 
-The cells that the flow adds (clock tree, hold and repair buffers) cost 50 uW, and the wires 14 uW. The power row keeps 22 uW of margin. The bench now takes about twice as long as with the Yosys netlist, close to its 40 minute limit on this machine.
+The cells that the flow adds (clock tree, hold and repair buffers) cost 50 uW, and the wires 14 uW. The power row keeps 22 uW of margin. The bench now takes about twice as long as with the Yosys netlist, so its `minutes` is 90.
