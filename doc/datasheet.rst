@@ -118,3 +118,323 @@ over 128 frames of each type, which gives e = 1.008 / 62.992 = +1.60%. Because t
 thin, D can stay up to about 0.12 code (0.19% of ratio) off even after long averaging
 (doc/notes/test-mode.md). test_mode is sampled at the end of each frame's last trial, so the
 first test frame is the frame after the one in which it rises.
+
+Performance
+-----------
+
+Every figure below comes from the sign-off run (``signoff run signoff/hingeref_sar.toml``) of
+the fresh-clone CI run of commit 30b5949, and says where it comes from. M is the real-number model on parameters from transistor
+runs of the same corner, E a transistor run with the leaf cells as schematics and the capacitor
+array extracted from its layout, S a transistor run of schematics that does not hold the array,
+and L the logic (RTL in Icarus, or the routed layout in OpenROAD). The corners are tt (1.2 V,
+27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and every row
+holds at all four unless it names one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10 10
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source
+   * - **Conversion (model and whole converter)**
+     -
+     -
+     -
+     -
+     -
+     -
+   * - SNDR, -1 dBFS at 1.903 MHz (dB)
+     - at least 56
+     - 59.10
+     - 59.34
+     - 58.77
+     - 58.71
+     - M, ``model``
+   * - SFDR, same record (dB)
+     - at least 70, stretch
+     - 73.33
+     - 73.22
+     - 73.01
+     - 73.39
+     - M, ``model``
+   * - largest abs(DNL) (LSB)
+     - at most 0.5, stretch
+     - 0.390
+     - 0.467
+     - **0.525**
+     - 0.406
+     - M, ``model``
+   * - largest abs(INL), end-point fit (LSB)
+     - printed
+     - 0.329
+     - 0.404
+     - 0.458
+     - 0.349
+     - M, ``model``
+   * - model against transistor codes, six inputs (LSB)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - M and E, ``model``
+   * - six ramp conversions, largest code error (LSB)
+     - 1 at tt, 2 at every corner
+     - 0
+     - 0
+     - 0
+     - 0
+     - E, ``ramp``
+   * - on-chip reference span against the bench (%)
+     - printed
+     - -0.086
+     - -0.082
+     - -0.081
+     - -0.091
+     - E, ``ramp``
+   * - power, supply and reference, routed logic (mW)
+     - at most 1.0, at tt
+     - 0.978
+     -
+     -
+     -
+     - E, ``power``
+   * - **Scaled reference**
+     -
+     -
+     -
+     -
+     -
+     -
+   * - fine-to-full ratio error (%)
+     - within ±0.5
+     - 0.0023
+     - 0.0005
+     - 0.0023
+     - 0.0042
+     - S, ``ratio``
+   * - ratio error, 16 mismatch samples (%)
+     - within ±0.5, at tt
+     - -0.093 to 0.083
+     -
+     -
+     -
+     - S, ``ratio``
+   * - ratio sigma, 16 mismatch samples (%)
+     - printed
+     - 0.051
+     - 0.048
+     - 0.056
+     - 0.055
+     - S, ``model``
+   * - refbuf_low phase margin (deg), loop gain (dB)
+     - at least 55
+     - 89.8, 71.3
+     - 94.9, 72.0
+     - 91.4, 67.9
+     - 82.2, 70.6
+     - S, ``refbuf``
+   * - refbuf_high phase margin (deg), loop gain (dB)
+     - at least 55
+     - 85.0, 81.0
+     - 81.5, 84.2
+     - 89.5, 75.6
+     - 79.0, 74.2
+     - S, ``refbuf``
+   * - replica bias loop phase margin (deg)
+     - at least 55, own row
+     - 72.9
+     - 74.0
+     - 76.8
+     - 72.5
+     - S, ``refbuf_bias``
+   * - fine-reference residue at the latch (LSB)
+     - at most 0.1, own row
+     - 0.054
+     - **0.112**
+     - **0.151**
+     - 0.066
+     - E, ``fine_settle``
+   * - fine group recovery at reconnection (ps)
+     - at most 500, own row
+     - 79
+     - 222
+     - 199
+     - 55
+     - E, ``sampling``
+   * - reference start-up, every device current (us)
+     - at most 2, own row
+     - 1.38
+     - 1.68
+     - 1.77
+     - 1.20
+     - S, ``refbuf_startup``
+   * - bias start-up (us)
+     - at most 2
+     - 0.124
+     - 0.139
+     - 0.168
+     - 0.091
+     - S, ``startup``
+   * - **Comparator**
+     -
+     -
+     -
+     -
+     -
+     -
+   * - input noise, estimate from .noise (uV rms)
+     - at most 200, at ss_hot
+     - 102.0
+     - 85.7
+     - 117.9
+     - 118.7
+     - E, ``comparator_noise``
+   * - first preamplifier gain
+     - at least 5, own row
+     - 7.47
+     - 7.68
+     - 6.36
+     - 7.12
+     - E, ``comparator_noise``
+   * - wrong decisions, decision time (ns)
+     - 0 wrong, own row
+     - 0, 0.74
+     - 0, 1.22
+     - 0, 1.16
+     - 0, 0.62
+     - E, ``comparator``
+   * - residual offset, 16 mismatch samples (uV)
+     - within ±800, at tt, own row
+     - -462 to 714
+     -
+     -
+     -
+     - E, ``comparator_offset``
+   * - **Test mode and logic**
+     -
+     -
+     -
+     -
+     -
+     -
+   * - test frame, settled P move against prediction (fine steps)
+     - at most 0.25, at tt, own row
+     - 0.022
+     -
+     -
+     -
+     - E, ``test_frame``
+   * - failed checks of the logic bench
+     - 0
+     - 0
+     -
+     -
+     -
+     - L, ``logic``
+   * - outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     -
+     - L, ``logic``
+   * - route violations after detailed routing
+     - 0
+     - 0
+     -
+     -
+     -
+     - L, ``flow``
+   * - worst setup slack, slow and fast corners, 5% derate (ns)
+     - at least 0
+     - 0.0464 (slow; fast 0.9085)
+     -
+     -
+     -
+     - L, ``flow``
+   * - worst hold slack, slow and fast corners, 5% derate (ns)
+     - at least 0
+     - 0.1901 (fast; slow 0.4554)
+     -
+     -
+     -
+     - L, ``flow``
+   * - **Drawn array**
+     -
+     -
+     -
+     -
+     -
+     -
+   * - whole fine array against 32 coarse units (%)
+     - within ±0.5
+     - 1.4e-5
+     - 3.3e-5
+     -
+     - 2.2e-6
+     - E, ``make array-check``
+
+The model's parameters at each corner come from runs inside the model bench: the ratio and its
+sigma from the ratio deck and 16 fixed-seed samples of it, every group's capacitance from the
+extracted array with one fixed-seed draw of the kit's cap_cmim mismatch, the comparator's trip
+point and noise from its benches, and the fine-reference residue from the fine_settle deck,
+which the model adds to every coarse trial. SNDR and SFDR are the lower of two sines with the
+ratio at its two 3-sigma bounds. The DNL comes from a search of every code edge at the bound with
+the lower SNDR. The six inputs of the agreement row are converted by the transistors and by the
+model at the same corner, in the same bench.
+
+Rows not met
+------------
+
+Bold figures miss their limit. Each binding row that is missed stands in ``signoff/pending``
+with its best figures and its recorded attempts.
+
+* Fine-reference residue (the project's own ``fine_settle`` row, at most 0.1 LSB): 0.112 LSB at
+  ss_cold and 0.151 LSB at ss_hot. What is left is the first fine trial's own step on group 16,
+  which recovers through ladder_fine and the 2 pF across the taps. Three attempts are recorded
+  under ``runs/attempts/``. The model adds the full residue to every coarse trial, and the
+  whole converter still converts the six ramp inputs exactly at both corners.
+* DNL (a stretch row, at most 0.5 LSB): 0.525 LSB at ss_hot. The capacitor draw leaves
+  0.32 LSB at the transitions where coarse group 4 turns on (codes 127, 383, 639 and 895), and
+  the residue above adds the rest. With no residue the same draw gives 0.323 LSB
+  (``runs/attempts/dnl-1.md``).
+* The drawn array's own ratio row (``signoff/cdac.toml``) is not judged by the sign-off, because
+  the locked row has no way to say that the array has no supply. ``make array-check`` runs the
+  same bench on the same extraction in plain ngspice at three corners, and CI runs it. Its
+  figures are in the table above.
+
+The comparator's residual offset meets its row on its 16 fixed draws (sigma 350 uV), with a thin
+margin. The routed logic's setup slack is met by 0.046 ns at the slow corner. Registering the
+DAC lines would raise it to 0.40 ns, but the 49 cells more took the power to 1.04 mW
+(``doc/notes/flow.md``).
+
+Plots
+-----
+
+The plots below are drawn by ``doc/plots/model_plots.tcl`` and ``doc/plots/ratio_plot.tcl``
+with gnuplot, from the run folders named under each.
+
+.. image:: plots/ss_hot/model_linearity.png
+   :alt: DNL and INL of the model at ss_hot
+
+DNL and INL from the code edges of the model at ss_hot, the corner with the largest DNL
+(``model`` bench, the sign-off run of commit 30b5949).
+
+.. image:: plots/ss_hot/model_spectrum.png
+   :alt: Spectrum of a -1 dBFS sine on the model at ss_hot
+
+Spectrum of the 4096-point, -1 dBFS sine on the model at ss_hot, the run with the lower SNDR of
+the two ratio bounds (``model`` bench, the sign-off run of commit 30b5949).
+
+.. image:: plots/ratio_corners.png
+   :alt: Ratio error over the corners with its mismatch spread
+
+Ratio error at each corner with the spread of 16 fixed-seed mismatch samples, schematic
+(``make mismatch`` on commit c3a9bd5, ``runs/mismatch/ratio.txt``). The sign-off run above
+gives the same nominal figures and, at tt, the same 16 samples.

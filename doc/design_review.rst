@@ -31,7 +31,8 @@ extracted once it was drawn).
      - blocking
      - Budget of 0.1% systematic and 0.12% sigma, large input pairs, ladder units of 100 and
        400 um2, feedback sensed at the ladder ends.
-     - ``ratio`` and ``ratio_mismatch`` rows (the mismatch row is not met yet).
+     - ``ratio`` and ``ratio_mismatch`` rows, both met (16 samples at tt within -0.093% and
+       +0.083%).
    * - R3
      - The output offset storage freezes the first preamplifier's noise once a frame. An
        amplify-phase .noise misses it, so the true input noise is 210 to 260 uV while the bench
@@ -62,7 +63,7 @@ extracted once it was drawn).
      - serious
      - The ramp now samples codes 129, 257, 341, 513, 682 and 769 in a rising, unevenly spaced
        sequence. 341 and 682 keep alternate bits and are sampled mid-code.
-     - ``ramp`` bench (and the agreement row, once the model exists).
+     - ``ramp`` bench, and the agreement row, which converts the same six inputs on the model.
    * - S2
      - A start-up bench that times settling to the final value passes a bias stuck near zero
        current, whose final value is a leakage current.

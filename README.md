@@ -34,37 +34,35 @@ The DAC uses the scaled-reference technique. Each side has a coarse array of 32 
 
 ## Results
 
-Every figure below comes from a `signoff sim` run of the named bench on the circuits of commit 7e4f783 (run-noise-r on commit dd9b248, whose noise bench drives its input through 100 Ohm), with the leaf cells as schematics and the capacitor array extracted from its layout wherever a bench holds it (marked E). S marks a run without the array. The run folders (named in the table) are under `build/` and are not committed.
+Every figure below comes from the sign-off run of the fresh-clone CI run of commit 30b5949 (`signoff run signoff/hingeref_sar.toml`, in `.ci/run`). M marks the real-number model on parameters from transistor runs of the same corner, E a transistor run with the leaf cells as schematics and the capacitor array extracted from its layout, S a schematic run that does not hold the array, and L the logic. The [datasheet](doc/datasheet.rst) has the full table, with the project's own rows.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, view |
 |---|---|---|---|---|---|---|
-| ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | 0 | 0 | 0 | `ramp`, E (run-m-ramp) |
-| reference gain error from the bench lines (%) | printed | -0.086 | -0.082 | -0.081 | -0.091 | `ramp`, E (run-m-ramp) |
-| fine-to-full ratio error (%) | ±0.5 | 0.0023 | 0.0005 | 0.0023 | 0.0042 | `ratio`, S (run-m-short) |
-| ratio error, 16 mismatch samples (%) | ±0.5 at tt | -0.093 to 0.083 | -0.088 to 0.077 | -0.103 to 0.089 | -0.099 to 0.088 | `ratio`, S (run-m-short) |
-| ratio sigma, 16 samples (%) | 0.12, own target | 0.051 | 0.048 | 0.056 | 0.055 | `ratio`, S (run-m-short) |
-| refbuf_low loop gain (dB), phase margin (deg) | 60 own, 55 | 71.3, 89.8 | 72.0, 94.9 | 67.9, 91.4 | 70.6, 82.2 | `refbuf`, S (run-m-short) |
-| refbuf_high loop gain (dB), phase margin (deg) | 60 own, 55 | 81.0, 85.0 | 84.2, 81.5 | 75.6, 89.5 | 74.2, 79.0 | `refbuf`, S (run-m-short) |
-| replica bias loop phase margin (deg) | 55, own row | 72.9 | 74.0 | 76.8 | 72.5 | `refbuf_bias`, S (run-m-short) |
-| comparator noise, estimate from .noise (uV rms) | 200 at ss_hot | 102.0 | 85.7 | 117.9 | 118.7 | `comparator_noise`, E (run-noise-r) |
-| first preamplifier gain | 5, own row | 7.47 | 7.68 | 6.36 | 7.12 | `comparator_noise`, E (run-noise-r) |
-| comparator decision time (ns), wrong decisions | 0 wrong | 0.74, 0 | 1.22, 0 | 1.16, 0 | 0.62, 0 | `comparator`, E (run-m-short) |
-| comparator residual offset, 16 samples at tt (uV) | ±800, own row | -462 to 714 | | | | `comparator_offset`, E (run-m-offset) |
-| fine-reference residue at the latch (LSB) | 0.1, own row | 0.054 | **0.112** | **0.151** | 0.066 | `fine_settle`, E (run-m-blocks) |
-| fine trials against coarse trials (LSB) | printed | +0.03 | +0.12 | +0.15 | +0.06 | `sampling`, E (run-m-blocks) |
-| fine group recovery at reconnection (ps) | 500, own row | 79 | 222 | 199 | 55 | `sampling`, E (run-m-blocks) |
-| bias start-up (us) | 2 | 0.124 | 0.139 | 0.168 | 0.091 | `startup`, S (run-m-blocks) |
-| reference start-up, every device current (us) | 2, own row | 1.38 | 1.68 | 1.77 | 1.20 | `refbuf_startup`, S (run-m-blocks) |
-| power, supply and reference (mW) | 1.0 at tt | 0.901 | | | | `power`, E (run-m-power) |
-| array ratio, fine array against 32 coarse LSB units (%) | ±0.5 | 1.4e-5 | 3.3e-5 | | 2.2e-6 | `make array-check`, E (CI run of 53e8ec9) |
+| SNDR, -1 dBFS at 1.903 MHz (dB) | 56 | 59.10 | 59.34 | 58.77 | 58.71 | `model`, M |
+| SFDR (dB) | 70, stretch | 73.33 | 73.22 | 73.01 | 73.39 | `model`, M |
+| largest abs(DNL) (LSB) | 0.5, stretch | 0.390 | 0.467 | **0.525** | 0.406 | `model`, M |
+| model against transistor codes (LSB) | 1 | 0 | 0 | 0 | 0 | `model`, M and E |
+| ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | 0 | 0 | 0 | `ramp`, E |
+| fine-to-full ratio error (%) | ±0.5 | 0.0023 | 0.0005 | 0.0023 | 0.0042 | `ratio`, S |
+| ratio error, 16 mismatch samples (%) | ±0.5 at tt | -0.093 to 0.083 | | | | `ratio`, S |
+| refbuf_low, refbuf_high phase margin (deg) | 55 | 89.8, 85.0 | 94.9, 81.5 | 91.4, 89.5 | 82.2, 79.0 | `refbuf`, S |
+| comparator noise, estimate from .noise (uV rms) | 200 at ss_hot | 102.0 | 85.7 | 117.9 | 118.7 | `comparator_noise`, E |
+| bias start-up (us) | 2 | 0.124 | 0.139 | 0.168 | 0.091 | `startup`, S |
+| power, supply and reference (mW) | 1.0 at tt | 0.978 | | | | `power`, E with the routed logic |
+| logic bench failures, unknown outputs after reset | 0, 0 at tt | 0, 0 | | | | `logic`, L |
+| route violations, setup and hold slack (ns) | 0, 0, 0 at tt | 0, 0.0464, 0.1901 | | | | `flow`, L |
+| fine-reference residue at the latch (LSB) | 0.1, own row | 0.054 | **0.112** | **0.151** | 0.066 | `fine_settle`, E |
+| test frame move against prediction (fine steps) | 0.25 at tt, own row | 0.022 | | | | `test_frame`, E |
 
-Bold figures miss their limit, and each stands in `signoff/pending` with its reason and its recorded attempts under `runs/attempts/`. The six ramp inputs sit half an LSB above the edge of their last trial (129.5, 257.5, 341.5, 513.5, 682.5 and 769.5 LSB), so a trial error of half an LSB moves a code. The power bench runs the synthesised logic on the kit's standard cells on transistors and converted 341 and 682 exactly. Of the power, 0.874 mW comes from the supply and 0.027 mW from the reference. The comparator offset is met on its 16 fixed draws (sigma 350 uV), but the same comparator read -881 to 841 uV (sigma 503 uV) on the draws it got before the reference and fine-driver devices were added, so its margin is thin (doc/notes/comparator-residual-offset.md).
+Bold figures miss their limit. fine_settle stands in `signoff/pending` with its three recorded attempts under `runs/attempts/`, and the model carries that residue in every coarse trial. The DNL row is a stretch row, printed and gating nothing. Of the power, 0.951 mW comes from the supply and 0.027 mW from the reference, with the placed and routed logic of the flow on kit cells and its extracted wire capacitance. The converter's own rows on the comparator, the reference buffers, start-up and the fine array are in the datasheet. The comparator offset is met on its 16 fixed draws with a thin margin (doc/notes/comparator-residual-offset.md).
 
-The comparator benches hold the extracted array and, in comparator_noise and comparator_offset, the real top_switch cell. The decision bench (`comparator`) still resets the top plates with a small PMOS device instead of top_switch. With the 20 um switch of the cell, the top-plate difference stood 0.2 to 0.3 mV off after a ±200 mV trial, so two of the 0.2 mV inputs that follow reached the comparator with the wrong sign (doc/notes/comparator-noise-bench.md). Why the switch leaves that charge has not been run down yet, and the ramp bench, which holds the cell, converts exactly.
+The comparator decision bench (`comparator`) still resets the top plates with a small PMOS device instead of top_switch. With the 20 um switch of the cell, the top-plate difference stood 0.2 to 0.3 mV off after a ±200 mV trial, so two of the 0.2 mV inputs that follow reached the comparator with the wrong sign (doc/notes/comparator-noise-bench.md). Why the switch leaves that charge has not been run down yet, and the ramp bench, which holds the cell, converts exactly.
 
 The array's own row (array_ratio in `signoff/cdac.toml`) cannot be judged by signoff yet, because the locked row does not say that the array has no supply. `make array-check` runs the same bench on the same extraction in plain ngspice at the three corners, and CI runs it too. DRC, LVS and the planted layout fault pass in `signoff run signoff/cdac.toml`.
 
-The corner crossings (slow and cold, fast and hot at 1.08 V, slow transistors with fast passives and the reverse), and the ramp and trial timing with a 45% clock high phase at ss_hot and ss_cold, are recorded in `runs/crossings/results.txt` by `make crossings`.
+Four planted faults are `[[fault]]` entries, each a patch that the sign-off applies to a copy and whose row must then fail: the first preamplifier's loads drawn at a quarter of their length (`preamp1_short_load`, caught by comparator_noise), vfp taken from the wrong tap of ladder_fine (`ladder_fine_tap`, caught by ratio at every corner; on the model it takes the SNDR at tt from 59.10 to 40.19 dB, doc/notes/model.md), the test mode's null search started one code below mid-code (`null_search_start`, caught by logic_bench), and a fine unit wired to a coarse group in the drawn array (`cdac_f1_on_c1`, caught by LVS).
+
+The corner crossings (slow and cold, fast and hot at 1.08 V, slow transistors with fast passives and the reverse), and the ramp and trial timing with a 45% clock high phase at ss_hot and ss_cold, are recorded in `runs/crossings/results.txt` by `make crossings` on an earlier commit (7e4f783), before the model, the test mode and the flow.
 
 ## Running it
 
@@ -75,7 +73,7 @@ On a fresh machine, these two commands do all the set-up themselves:
     make ramp-tt     # builds the netlists, the layout, the RTL and model images and the routed logic, then runs the ramp bench at tt
     make test        # the tcltest suite of the measurement scripts
 
-`bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests and the array check, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage. In a fresh-clone run of commit 3de5a96 with the shared folder beside it and an empty HOME, both configurations ended SIGNOFF OPEN and the sign-off stage took 694 s on 8 cores.
+`bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests and the array check, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage. In a fresh-clone run of commit 30b5949 with the shared folder beside it and an empty HOME, both configurations ended SIGNOFF OPEN, with only fine_settle and the array's tool row open, and every planted fault was caught. The build took 154 s and the sign-off stage 1967 s on 8 cores, about 36 minutes in all, over the 30 minute aim. The power bench sets that length, because it runs the routed logic's 277 kit cells on transistors for 35 to 50 minutes on one core.
 
 Three longer runs stay out of CI, and their output is committed:
 

@@ -59,7 +59,7 @@ top_ff is ctop_p of the agreement run. The lower 3-sigma bound of the ratio gave
 
 The dnl stretch row misses at ss_hot. The capacitor draw leaves 0.32 LSB at the transitions of coarse group 4 (codes 127, 383, 639 and 895), and the fine reference's residue, which the model adds to every coarse trial, moves every 32nd edge by its own amount. At ss_hot that residue is 0.151 LSB, above the 0.1 LSB of the fine_settle row. The record is `runs/attempts/dnl-1.md`.
 
-The plots in `doc/plots/tt` and `doc/plots/ss_hot` were drawn from the tt and ss_hot runs above.
+The plots in `doc/plots/ss_hot`, shown in the datasheet, were drawn from the ss_hot run of the model bench in the sign-off run named there.
 
 Note that the 16 fixed seeds give a ratio sigma near 0.05%, while 64 seeds of the same deck gave about 0.09% in plain ngspice (see the ratio mismatch note), so the sine's ratio bounds sit closer to nominal than a larger draw would put them. A ratio error moves every 32nd edge by 32 times the relative error, which is 0.05 LSB at 3 x 0.05% and would be 0.09 LSB at 3 x 0.09%.
 
