@@ -122,13 +122,13 @@ first test frame is the frame after the one in which it rises.
 Performance
 -----------
 
-Every figure below comes from the sign-off run (``signoff run signoff/hingeref_sar.toml``) of
-the fresh-clone CI run of commit 30b5949, and says where it comes from. M is the real-number model on parameters from transistor
-runs of the same corner, E a transistor run with the leaf cells as schematics and the capacitor
+Every figure below comes from the sign-off run (``signoff run signoff/hingeref_sar.toml``) in
+the fresh-clone CI run of commit 30b5949, and says where it comes from. M is the real-number
+model on parameters from transistor runs of the same corner, E a transistor run with the leaf cells as schematics and the capacitor
 array extracted from its layout, S a transistor run of schematics that does not hold the array,
 and L the logic (RTL in Icarus, or the routed layout in OpenROAD). The corners are tt (1.2 V,
-27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and every row
-holds at all four unless it names one.
+27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and every
+limit applies at all four unless it names a corner.
 
 .. list-table::
    :header-rows: 1
