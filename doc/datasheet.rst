@@ -32,13 +32,15 @@ Ports
      - 1.2 V analog and logic supply
    * - vrefp, vrefn
      - input
-     - reference, 1.0 V and 0.2 V, about 25 uA into the reference ladder
+     - reference, 1.0 V and 0.2 V, 25 uA into the reference ladder at tt (``ratio``, S, CI run of
+       30b5949)
    * - vinp, vinn
      - input
      - differential input, 0.2 to 1.0 V each, common mode 0.6 V
    * - clk
      - input
-     - 64 MHz conversion clock, 50% duty cycle (45% was run at ss_hot and ss_cold)
+     - 64 MHz conversion clock, 50% duty cycle (a 45% high phase converted exactly at ss_hot and
+       ss_cold, E, ``make crossings`` on commit 7e4f783)
    * - rst_n
      - input
      - asynchronous reset, active low
@@ -76,7 +78,8 @@ A frame is 16 cycles of clk, counted from the first cycle after reset.
        from cycle 4 on.
    * - 5
      - At the rising edge the top switches open, which takes the sample, and the bootstrapped
-       switches open about 150 ps later. The MSB trial starts.
+       switches open 189 ps later at tt and 273 ps later at ss_hot (``sampling``, E, CI run of
+       30b5949). The MSB trial starts.
    * - 5 to 9
      - Coarse trials, MSB first, against vrefp and vrefn. Each trial is set at a rising edge
        and decided by the latch at the falling edge.
@@ -111,13 +114,18 @@ mean null codes over many frames, D = mean A - mean B, the ratio error is
    e = D / (64 - D)
 
 One code of D is about 1.6% of ratio, so a single pair of frames says little. The comparator's
-noise (about 0.3 fine steps) dithers the codes, and the mean of a few hundred frames resolves a
+noise (102 uV rms at tt against a fine step of 347 uV at the top plate, about 0.3 steps,
+from ``comparator_noise`` and ``test_frame`` in the CI run of 30b5949) dithers the codes, and the mean of a few hundred frames resolves a
 few tenths of a code or better. For example, the logic bench sets e = +1.5%, a 1 mV offset and
 150 uV of noise on the model, and reads mean codes of 13.233 in A frames and 12.225 in B frames
 over 128 frames of each type, which gives e = 1.008 / 62.992 = +1.60%. Because the dither is
-thin, D can stay up to about 0.12 code (0.19% of ratio) off even after long averaging
-(doc/notes/test-mode.md). test_mode is sampled at the end of each frame's last trial, so the
-first test frame is the frame after the one in which it rises.
+thin, D can stay up to about 0.12 code (0.19% of ratio) off even after long averaging, an
+estimate made by hand and not from a run (doc/notes/test-mode.md). test_mode is sampled at the end of each frame's last trial, so the
+first test frame is the frame after the one in which it rises. After power-up the scaled
+reference needs about 1 us to settle to the accuracy of a ratio reading. A ``test_frame`` run
+that released reset at once found the fine span still 2.8% low at the first test frame, 333 ns
+after the start, and every tap back within 0.4 mV after 1 us (E, doc/notes/test-mode.md), so
+the bench holds reset for 1 us and readings should start after that time.
 
 Performance
 -----------
@@ -402,8 +410,8 @@ with its best figures and its recorded attempts.
   whole converter still converts the six ramp inputs exactly at both corners.
 * DNL (a stretch row, at most 0.5 LSB): 0.525 LSB at ss_hot. The capacitor draw leaves
   0.32 LSB at the transitions where coarse group 4 turns on (codes 127, 383, 639 and 895), and
-  the residue above adds the rest. With no residue the same draw gives 0.323 LSB
-  (``runs/attempts/dnl-1.md``).
+  the residue above adds the rest. With no residue the same draw gives 0.323 LSB (M, an edge search on the ss_hot
+  parameters of the model bench on commit 84ca216, ``runs/attempts/dnl-1.md``).
 * The drawn array's own ratio row (``signoff/cdac.toml``) is not judged by the sign-off, because
   the locked row has no way to say that the array has no supply. ``make array-check`` runs the
   same bench on the same extraction in plain ngspice at three corners, and CI runs it. Its
@@ -411,8 +419,8 @@ with its best figures and its recorded attempts.
 
 The comparator's residual offset meets its row on its 16 fixed draws (sigma 350 uV), with a thin
 margin. The routed logic's setup slack is met by 0.046 ns at the slow corner. Registering the
-DAC lines would raise it to 0.40 ns, but the 49 cells more took the power to 1.04 mW
-(``doc/notes/flow.md``).
+DAC lines raised it to 0.40 ns, but the 49 cells more took the power to 1.04 mW (L and E,
+``flow`` and ``power`` runs on commit 8527ea7, ``doc/notes/flow.md``).
 
 Plots
 -----

@@ -31,6 +31,8 @@ aresult [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
 + [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid test_bit test_phase] sar_logic_out
 
 * Kit buffers give the analog blocks the edges and drive of the synthesised logic
+* sample drives both top switches and the comparator, track both bootstrap circuits and both
+* coarse drivers, so each gets the strongest buffer; every other line drives one input
 xbsample sample a_sample vdd vss sg13g2_buf_4
 xbtrack track a_track vdd vss sg13g2_buf_4
 xbcomp_en comp_en a_comp_en vdd vss sg13g2_buf_1

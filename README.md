@@ -60,7 +60,7 @@ The comparator decision bench (`comparator`) still resets the top plates with a 
 
 The array's own row (array_ratio in `signoff/cdac.toml`) cannot be judged by signoff yet, because the locked row does not say that the array has no supply. `make array-check` runs the same bench on the same extraction in plain ngspice at the three corners, and CI runs it too. DRC, LVS and the planted layout fault pass in `signoff run signoff/cdac.toml`.
 
-Four planted faults are `[[fault]]` entries, each a patch that the sign-off applies to a copy and whose row must then fail: the first preamplifier's loads drawn at a quarter of their length (`preamp1_short_load`, caught by comparator_noise), vfp taken from the wrong tap of ladder_fine (`ladder_fine_tap`, caught by ratio at every corner; on the model it takes the SNDR at tt from 59.10 to 40.19 dB, doc/notes/model.md), the test mode's null search started one code below mid-code (`null_search_start`, caught by logic_bench), and a fine unit wired to a coarse group in the drawn array (`cdac_f1_on_c1`, caught by LVS).
+Four planted faults are `[[fault]]` entries, each a patch that the sign-off applies to a copy and whose row must then fail: the first preamplifier's loads drawn at a quarter of their length (`preamp1_short_load`, caught by comparator_noise), vfp taken from the wrong tap of ladder_fine (`ladder_fine_tap`, caught by ratio at every corner; one model-bench run at tt on a patched copy of 79d4a95 took the model's SNDR from 59.10 to 40.19 dB, doc/notes/model.md), the test mode's null search started one code below mid-code (`null_search_start`, caught by logic_bench), and a fine unit wired to a coarse group in the drawn array (`cdac_f1_on_c1`, caught by LVS).
 
 The corner crossings (slow and cold, fast and hot at 1.08 V, slow transistors with fast passives and the reverse), and the ramp and trial timing with a 45% clock high phase at ss_hot and ss_cold, are recorded in `runs/crossings/results.txt` by `make crossings` on an earlier commit (7e4f783), before the model, the test mode and the flow.
 

@@ -44,7 +44,7 @@ Registering the DAC lines from the next state takes the decode off that path, an
 | worst setup slack, slow and fast (ns) | 0.0464 (slow; fast 0.9085) | flow_setup_slack, at least 0 |
 | worst hold slack, slow and fast (ns) | 0.1901 (fast; slow 0.4554) | flow_hold_slack, at least 0 |
 
-The layout holds 277 cells (4345 um2, 51% of the core) on a die of 128.6 um by 128.6 um, with 0.92 pF of extracted wire capacitance. Three full runs of the same inputs gave the same figures.
+The layout holds 277 cells (4345 um2, 51% of the core) on a die of 128.6 um by 128.6 um, with 0.92 pF of extracted wire capacitance. Every run of the flow on these inputs made here gave the same figures, the sign-off in the fresh-clone CI run of 30b5949 included.
 
 ## Netlist for the power bench
 

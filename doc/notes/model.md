@@ -37,7 +37,7 @@ Each run folder keeps the parameter files, inputs, codes and edges, and two file
 
 All figures below come from the model, on parameters from schematic runs of every block with the extracted `cdac`.
 
-Each corner was run once on commit 84ca216 (the circuits of c6cda73):
+Each corner was run once on commit 84ca216 (the circuits of c6cda73), and the sign-off run in the fresh-clone CI run of 30b5949 gave the same figures at every corner:
 
     signoff sim signoff/hingeref_sar.toml model --corner CORNER -j 1 --out build/run-model-CORNER
 
