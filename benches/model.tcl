@@ -153,15 +153,25 @@ proc model::simulate {name deck header {includes {}}} {
     set parameters [lsearch -all -inline -regexp [split [model::read_text $header] \n] \
                         {(?i)^\.param\s}]
 
+    set directory [file join $folder $name]
+    file mkdir $directory
+
+    # ngspice lowercases the deck, so a file that the deck names through $ROOT is copied into
+    # the run folder and named relative to it, as signoff does for its own decks
+    set body [join $body \n]
+    foreach {match path} [regexp -all -inline {\$ROOT/([^"\s\]]+)} $body] {
+        set local [string tolower [file tail $path]]
+        file copy -force [file join $root $path] [file join $directory $local]
+        set body [string map [list $match ./$local] $body]
+    }
+
     set text [lindex $lines 0]\n
     foreach include [list $header $netlist {*}$includes] {
         append text ".include $include\n"
     }
-    append text [string map [list {$ROOT} $root] [join $body \n]]\n
+    append text $body\n
     append text [join $parameters \n]\n.end\n
 
-    set directory [file join $folder $name]
-    file mkdir $directory
     model::write_text [file join $directory run.sp] $text
     set status [catch {exec sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh \
                            $directory} message]
