@@ -14,7 +14,7 @@ vrefp_src refp_src 0 {vrefp}
 rrefp refp_src vrefp 10
 vrefn_src refn_src 0 {vrefn}
 rrefn refn_src vrefn 10
-xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
+xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn vfm reference
 
 * static phase controls, amplify phase unless storing=1
 .param storing=0

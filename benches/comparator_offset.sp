@@ -25,7 +25,7 @@ vrefp_src refp_src 0 {vrefp}
 rrefp refp_src vrefp 10
 vrefn_src refn_src 0 {vrefn}
 rrefn refn_src vrefn 10
-xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
+xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn vfm reference
 
 * clock and frame controls, each behind 200 Ohm
 vclk clk_src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})

@@ -30,7 +30,7 @@ vrefn_src vrefn_src 0 {vrefn}
 rrefn vrefn_src vrefn 10
 
 xbias vdd 0 vbn vbp bias
-xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
+xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn vfm reference
 
 * Frame edges: float, release (cycle 5), step, second step, reconnect, back to tracking
 .param tr1={tfloat1+tclk}

@@ -11,7 +11,7 @@ vrefn_source refn_source 0 {vrefn}
 rrefn refn_source vrefn 10
 
 xbias vdd 0 vbn vbp bias
-xref vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
+xref vdd 0 vrefp vrefn vbn vbp vcm vfp vfn vfm reference
 
 .control
 save vrefp vrefn vfp vfn vcm vbn vbp xref.top xref.bottom xref.tap4 xref.tap10 vsupply#branch vrefp_source#branch vrefn_source#branch

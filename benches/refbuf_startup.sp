@@ -12,7 +12,7 @@ vrefn_source refn_source 0 {vrefn}
 rrefn refn_source vrefn 10
 
 xbias vdd 0 vbn vbp bias
-xref vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
+xref vdd 0 vrefp vrefn vbn vbp vcm vfp vfn vfm reference
 
 * working point, started in the on state
 .nodeset v(vbn)=0.45 v(vbp)={vdd-0.6}

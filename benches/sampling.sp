@@ -34,7 +34,7 @@ vrefn_src rn_src 0 {vrefn}
 rrefp rp_src vrefp 10
 rrefn rn_src vrefn 10
 xbias vdd 0 vbn vbp bias
-xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
+xreference vdd 0 vrefp vrefn vbn vbp vcm vfp vfn vfm reference
 
 * Differential input through 50 Ohm a line
 vinp_src inp_src 0 pwl(0 {vcmi+vd0/2} {tstep} {vcmi+vd0/2} {tstep+1n} {vcmi+vd1/2})

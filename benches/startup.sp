@@ -12,7 +12,7 @@ vrefn_source refn_source 0 {vrefn}
 rrefn refn_source vrefn 10
 
 xbias vdd 0 vbn vbp bias
-xref vdd 0 vrefp vrefn vbn vbp vcm vfp vfn reference
+xref vdd 0 vrefp vrefn vbn vbp vcm vfp vfn vfm reference
 
 * comparator loads: the preamp1 and preamp2 tails on vbn (2 x 32/1 um), and the
 * two preamp1 bleeds on vbp (2 x 20/1 um)

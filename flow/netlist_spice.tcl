@@ -12,7 +12,7 @@ set ports {
     coarse_p4 coarse_p3 coarse_p2 coarse_p1 coarse_p0
     coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0
     fine_p5 fine_p4 fine_p3 fine_p2 fine_p1 fine_p0
-    fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0 fine_en
+    fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0 fine_en share
     code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
     valid test_bit test_phase
 }

@@ -27,7 +27,7 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n test_mode}]
 # DAC lines and phases must be at the drivers within 1.5 ns of the rising edge. With the
 # RTL logic, trial_timing at ss_cold and a 45% high phase found the preamplifier right 3.0 ns
 # before the latch fires (runs/crossings/results.txt), and the logic may take half of that.
-set analog_outputs [get_ports {sample track comp_en fine_en coarse_p* coarse_n* fine_p* fine_n*}]
+set analog_outputs [get_ports {sample track comp_en fine_en share coarse_p* coarse_n* fine_p* fine_n*}]
 set_output_delay -clock clk -max [expr {$clk_period - 1.5}] $analog_outputs
 set_output_delay -clock clk -min 0 $analog_outputs
 

@@ -13,18 +13,18 @@ module hingeref_sar_model (
     output logic       test_phase
 );
 
-    logic       sample, track, comp_en, fine_en, dec;
+    logic       sample, track, comp_en, fine_en, share, dec;
     logic [4:0] coarse_p, coarse_n;
     logic [5:0] fine_p, fine_n;
 
     sar_logic conversion (
         .clk, .rst_n, .test_mode, .dec, .sample, .track, .comp_en,
-        .coarse_p, .coarse_n, .fine_p, .fine_n, .fine_en,
+        .coarse_p, .coarse_n, .fine_p, .fine_n, .fine_en, .share,
         .code, .valid, .test_bit, .test_phase
     );
 
     sar_analog core (
-        .clk, .sample, .track, .comp_en, .coarse_p, .coarse_n, .fine_p, .fine_n, .fine_en,
+        .clk, .sample, .track, .comp_en, .coarse_p, .coarse_n, .fine_p, .fine_n, .fine_en, .share,
         .vinp, .vinn, .dec
     );
 

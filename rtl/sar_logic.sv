@@ -2,8 +2,10 @@
 // A frame is 16 clock cycles: the input is tracked in cycles 15 and 0 to 4, the ten trials run
 // MSB first in cycles 5 to 14, and cycle 15 registers the code and asserts valid. The upper five
 // bits drive the coarse array against the full reference and the lower five the fine array
-// against the scaled one, which floats (fine_en low) from the last tracking cycle through the
-// coarse trials so that coarse steps never kick the scaled reference.
+// against the scaled one. Outside the fine trials every fine group rests on the midpoint of the
+// scaled reference (fine_en low), where the kicks of the two sides cancel, and in the fine trials
+// the coarse terminations are tied together (share), which adds the half coarse unit that the
+// fine array's range around that midpoint needs.
 // In test mode every frame measures the reference ratio instead: the P side steps between its
 // coarse LSB and its whole fine array, and a 5-bit search on the N fine array nulls the result.
 // Frames alternate between the two directions of that step (type A and type B).
@@ -21,7 +23,8 @@ module sar_logic (
     output logic [4:0] coarse_n,
     output logic [5:0] fine_p,       // bit 5 is the fine termination unit
     output logic [5:0] fine_n,
-    output logic       fine_en,      // 0 floats every fine group
+    output logic       fine_en,      // 0 rests every fine group on vfm
+    output logic       share,        // coarse terminations three-stated and tied together
     output logic [9:0] code,
     output logic       valid,
     output logic       test_bit,
@@ -77,7 +80,8 @@ module sar_logic (
             trial   <= START;
             sample  <= 1'b1;
             track   <= 1'b1;
-            fine_en <= 1'b1;
+            fine_en <= 1'b0;
+            share   <= 1'b0;
             comp_en <= 1'b0;
             code    <= 10'd0;
             valid   <= 1'b0;
@@ -88,15 +92,18 @@ module sar_logic (
 
             if (cycle == LAST_TRIAL) begin
                 track   <= !test_mode;
-                fine_en <= 1'b1;
+                fine_en <= test_mode;
+                share   <= 1'b0;
                 comp_en <= 1'b0;
             end else if (testing) begin
                 track   <= 1'b0;
                 fine_en <= 1'b1;
+                share   <= 1'b0;
                 comp_en <= (cycle >= FIRST_NULL - 4'd1) && (cycle < LAST_NULL);
             end else begin
                 track   <= tracking_next;
-                fine_en <= (cycle < LAST_TRACK - 4'd1) || (cycle >= LAST_COARSE);
+                fine_en <= cycle >= LAST_COARSE;
+                share   <= cycle >= LAST_COARSE;
                 comp_en <= (cycle >= LAST_TRACK) && (cycle < LAST_TRIAL);
             end
 

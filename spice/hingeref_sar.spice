@@ -7,7 +7,7 @@
 
 * Bias and scaled reference
 xbias vdd vss vbn vbp bias
-xreference vdd vss vrefp vrefn vbn vbp vcm vfp vfn reference
+xreference vdd vss vrefp vrefn vbn vbp vcm vfp vfn vfm reference
 
 * Sampling
 xsample_p vdd vss track vinp cp16 cp8 cp4 cp2 cp1 cpt bootstrap_switch

@@ -44,11 +44,11 @@ C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=R11 w=23e-6 l=17.4e-6 model=rppd body=vs
 C {devices/lab_pin.sym} 0 -830 0 0 {name=l21 sig_type=std_logic lab=t11}
 C {devices/lab_pin.sym} 0 -770 0 0 {name=l22 sig_type=std_logic lab=n10}
 C {sg13g2_pr/rppd.sym} 0 -880 0 0 {name=R12 w=23e-6 l=17.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -910 0 0 {name=l23 sig_type=std_logic lab=n12}
+C {devices/lab_pin.sym} 0 -910 0 0 {name=l23 sig_type=std_logic lab=t12}
 C {devices/lab_pin.sym} 0 -850 0 0 {name=l24 sig_type=std_logic lab=t11}
 C {sg13g2_pr/rppd.sym} 0 -960 0 0 {name=R13 w=23e-6 l=17.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -990 0 0 {name=l25 sig_type=std_logic lab=t13}
-C {devices/lab_pin.sym} 0 -930 0 0 {name=l26 sig_type=std_logic lab=n12}
+C {devices/lab_pin.sym} 0 -930 0 0 {name=l26 sig_type=std_logic lab=t12}
 C {sg13g2_pr/rppd.sym} 0 -1040 0 0 {name=R14 w=23e-6 l=17.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -1070 0 0 {name=l27 sig_type=std_logic lab=n14}
 C {devices/lab_pin.sym} 0 -1010 0 0 {name=l28 sig_type=std_logic lab=t13}
@@ -106,3 +106,12 @@ C {devices/capa.sym} 300 30 0 0 {name=C4 m=1 value=40f footprint=1206 device="ce
 C {devices/lab_pin.sym} 300 0 0 0 {name=l59 sig_type=std_logic lab=bottom}
 C {devices/lab_pin.sym} 300 60 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {estimated wire load of the ladder end} 340 70 0 0 0.2 0.2 {}
+C {devices/opin.sym} -600 -250 0 0 {name=p6 lab=vfm}
+C {devices/capa.sym} 300 -720 0 0 {name=C5 m=1 value=100f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 300 -750 0 0 {name=l61 sig_type=std_logic lab=vfm}
+C {devices/lab_pin.sym} 300 -690 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {estimated wire load to the fine drivers} 340 -680 0 0 0.2 0.2 {}
+C {devices/res.sym} 600 -720 0 0 {name=R27 value=20 footprint=1206 device=resistor m=1}
+C {devices/lab_pin.sym} 600 -750 0 0 {name=l63 sig_type=std_logic lab=t12}
+C {devices/lab_pin.sym} 600 -690 0 0 {name=l64 sig_type=std_logic lab=vfm}
+T {estimated routing resistance to the twelve fine transmission gates, where both sides rest outside the fine trials} 640 -680 0 0 0.2 0.2 {}
