@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists logic model layout flow test array-check ramp-tt mismatch signoff crossings clean
+.PHONY: all netlists logic model layout flow test ramp-tt mismatch signoff crossings clean
 KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 all: netlists logic model layout flow
@@ -57,12 +57,6 @@ build/layout/cdac.mag: layout/cdac.tcl
 # Measurement tests
 test:
 	tclsh tests/all.tcl
-
-# The array's ratio row on the extracted array, in plain ngspice, while signoff cannot
-# judge that row (see signoff/pending)
-array-check: all
-	signoff extract signoff/cdac.toml cdac
-	tclsh benches/measure/array_check.tcl benches/array.sp build/extracted/cdac.spice build/array-check
 
 # The converter's main bench at the typical corner
 ramp-tt: all

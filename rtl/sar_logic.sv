@@ -102,8 +102,8 @@ module sar_logic (
                 comp_en <= (cycle >= FIRST_NULL - 4'd1) && (cycle < LAST_NULL);
             end else begin
                 track   <= tracking_next;
-                fine_en <= cycle >= LAST_COARSE;
-                share   <= cycle >= LAST_COARSE;
+                fine_en <= (cycle >= LAST_COARSE) && (cycle < LAST_TRIAL);
+                share   <= (cycle >= LAST_COARSE) && (cycle < LAST_TRIAL);
                 comp_en <= (cycle >= LAST_TRACK) && (cycle < LAST_TRIAL);
             end
 

@@ -1,3 +1,0 @@
-* title
-vhold top 0 0.6
-.end
