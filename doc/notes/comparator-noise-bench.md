@@ -10,7 +10,17 @@ The top switches stay open in both phases of comparator_noise. Their noise is fr
 
 ## Top switch in the comparator bench
 
-The comparator bench resets its top plates with a 4/0.13 um PMOS instead of the top_switch cell. With the cell, the top-plate difference stood 0.19 mV (ss_cold) and 0.33 mV (ss_hot) off after the -200 mV trial of the second frame. Two of the -0.2 mV inputs that follow then reached the comparator as +0.13 mV at ss_hot, and within 10 uV of zero at ss_cold, and the bench counted two wrong decisions. At ss_hot the comparator decided both as the top plates stood. The same bench with the cell's switch drawn 4 um wide instead of 20 um delivered every 0.2 mV input within 10 uV. The switch belongs to the sampling block, and it moves charge on the top plates whenever they are far from vcm, so the converter sees the same effect after large trials. The offset (tripping on inputs below 3.2 mV) and noise benches hold the cell itself. Scratch runs of the comparator bench that printed the top-plate difference at every latch instant showed this, at ss_cold and ss_hot.
+The comparator bench once reset its top plates with a 4/0.13 um PMOS instead of the top_switch cell, because with the cell the top-plate difference stood 0.19 mV (ss_cold) to 0.33 mV (ss_hot) off after the 200 mV trials, and the 0.2 mV inputs that followed were decided with the wrong sign. The cause was the bench, not the cell. Each frame's first input was set 0.2 ns after the rising edge, while the cell's switch was still turning off. The cell's inverter brings the switch gate within 0.2 V of vcm (a source-gate voltage of 0.2 V, where we count a PMOS as off) 0.135 ns after the sample edge at tt and 0.175 ns at ss_hot. A 200 mV input that arrives earlier finds the switch still conducting, so part of it flows to vcm, and the charge it leaves on the plates is a fixed error for the rest of the frame.
+
+In the converter the bottom plates move only after the bootstrapped switches have let go, which the sampling bench puts 189 ps (tt) to 273 ps (ss_hot) after the top switches, and the drivers take them after that. The bench now holds the cell and starts each frame's first trial 1.075 ns after the sample edge. It checks in every frame that both switches are off (source-gate voltage at most 0.2 V) before that input arrives, and prints `switch_off_ns` and `plate_residue_uv`, the top-plate difference left after the first trial, taken from the two ±5 mV trials whose inputs cancel.
+
+| Run at ss_hot | First input after the sample edge (ns) | plate_residue_uv | wrong_decisions |
+|---|---|---|---|
+| old timing | 0.1 | 74.3 | 0 |
+| just after the switch is off | 0.275 | 0.79 | 0 |
+| bench as committed | 1.075 | 0.78 | 0 |
+
+The first two rows are ngspice runs of the committed deck of `signoff sim signoff/hingeref_sar.toml comparator --corner ss_hot --out build/sim-cmp-cell-sshot` (commit 4c4a5da with this bench, schematic, extracted array) with only the first inputs of both frames moved. With the old timing the present circuits leave 74 uV, less than the 0.33 mV recorded on earlier circuits and below the 0.2 mV inputs, so no decision is wrong, but the error appears only while the switch conducts. Nothing in the cell needed to change.
 
 ## Floating storage nodes in .noise
 
