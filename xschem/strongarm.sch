@@ -28,24 +28,24 @@ C {devices/lab_pin.sym} 130 400 0 0 {name=l10 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 170 430 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 400 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {weak tail, so the pair integrates before the latch regenerates} 190 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=0.52u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {cross-coupled NMOS, 4 um at 0.26 um: a quarter of the pair, 1 um2 against offset} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M5 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled NMOS, 4 um2: at 1 um2 these pairs gave most of the latch offset} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M5 l=0.52u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l17 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l18 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l19 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M6 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M6 l=0.52u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l22 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l23 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {cross-coupled PMOS, 4 um at 0.26 um: regenerates within 1.2 ns at ss_hot} 40 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M7 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled PMOS, 4 um2 against offset, still regenerates well within the trial at ss_cold and ss_hot} 40 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M7 l=0.52u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l26 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l27 sig_type=std_logic lab=ap}
