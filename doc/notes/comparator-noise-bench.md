@@ -20,7 +20,7 @@ In the converter the bottom plates move only after the bootstrapped switches hav
 | just after the switch is off | 0.275 | 0.79 | 0 |
 | bench as committed | 1.075 | 0.78 | 0 |
 
-The first two rows are ngspice runs of the committed deck of `signoff sim signoff/hingeref_sar.toml comparator --corner ss_hot --out build/sim-cmp-cell-sshot` (commit 4c4a5da with this bench, schematic, extracted array) with only the first inputs of both frames moved. With the old timing the present circuits leave 74 uV, less than the 0.33 mV recorded on earlier circuits and below the 0.2 mV inputs, so no decision is wrong, but the error appears only while the switch conducts. Nothing in the cell needed to change.
+The first two rows are ngspice runs of the committed deck of `signoff sim signoff/hingeref_sar.toml comparator --corner ss_hot --out build/sim-cmp-cell-sshot` (the bench of commit 23aa8d8 on the comparator of 4c4a5da, schematic, extracted array) with only the first inputs of both frames moved. With the old timing the present circuits leave 74 uV, less than the 0.33 mV recorded on earlier circuits and below the 0.2 mV inputs, so no decision is wrong, but the error appears only while the switch conducts. Nothing in the cell needed to change.
 
 ## Floating storage nodes in .noise
 
