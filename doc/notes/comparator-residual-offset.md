@@ -66,5 +66,5 @@ The 16 draws read -331.3 to 446.7 uV with a sigma of 201 uV (mean 41 uV), all in
 
 The comparator bench makes no wrong decision at the four corners, and the latch decides within 1.58 ns at ss_cold and 1.64 ns at ss_hot (1.04 ns at tt). The first-stage gain is unchanged (6.36 at ss_hot), and the noise estimate is 114.0 uV at ss_hot against 117.9 uV before. The planted fault of a quarter-length first-stage load reads 213.2 uV at ss_hot and still fails comparator_noise. Storage capacitors of 12.9 x 12.9 um (277 fF by the kit's model) would have raised k further, but the fault then read 197.9 uV and passed that row, so they stay at 11.5 x 11.5 um (220 fF by the model at ss_hot). These figures come from `signoff sim signoff/hingeref_sar.toml comparator comparator_noise --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out build/sim-a6-corners` and a patched copy for the fault, all schematic runs with the extracted array.
 
-With a 45% clock high phase (the bench's clock edited in a copy of the ss_cold and ss_hot decks, ngspice), the latch decides within 1.82 ns at ss_cold and 1.64 ns at ss_hot, well inside the trial. At ss_cold, though, two trials are decided wrong: the +0.2 mV input after the -100 mV trial and the -0.2 mV input after the +100 mV one. The comparator as it stood before step 9 makes the same two mistakes in the same copy of the deck, so the shorter high phase causes them and step 9 does not. Whether the preamplifiers or the top plates recover too slowly from the 100 mV trials has not been run down, and that is open.
+With a 45% clock high phase (the bench's clock edited in a copy of the ss_cold and ss_hot decks, ngspice), the latch decides within 1.82 ns at ss_cold and 1.64 ns at ss_hot, well inside the trial. At ss_cold, though, two trials are decided wrong: the +0.2 mV input after the -100 mV trial and the -0.2 mV input after the +100 mV one. The comparator as it stood before step 9 makes the same two mistakes in the same copy of the deck, so the shorter high phase causes them and step 9 does not. A copy that printed the stage outputs at each latch instant shows where. In trial 6 the top plates stand +200 uV apart, as meant, but the storage nodes are only +0.36 mV apart, against +1.18 mV for the same input after a 0.2 mV trial, and the latch input is still -2.65 mV, on its way back from -429 mV. Both preamplifiers are still recovering from the 100 mV trial, and the second one is the further behind. The same copy with the second preamplifier's load capacitors at 5.6 x 5.6 um instead of 8 x 8 um decided all 20 trials right, but its latch input in trial 6 still stood at -0.45 mV, so that alone is no fix with margin. The recovery at ss_cold with a 45% high phase is open.
 
