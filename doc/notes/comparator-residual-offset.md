@@ -52,7 +52,7 @@ Doubling the storage capacitors to 400 fF divides the stored signal less, and st
 
 ## The present design
 
-Step 9 follows from the split above. It makes both shares smaller and keeps the 200 fF storage capacitors, so the planted fault of a first stage with a quarter of its load still fails the noise row. The latch's cross-coupled pairs are 8/0.52 um, four times the area. The second preamplifier is 56/0.35 um, the same area as before with twice the W/L, and a 24 fF capacitor from each input to the opposite output cancels most of its gate-drain overlap, as in the first stage. Its tail is one unit smaller (150 uA), which pays for the switching current of the larger latch. The comparator draws 344.1 uA at tt, against 347.1 uA before (`comparator_ua`, `signoff sim signoff/hingeref_sar.toml comparator --corner tt`, schematic, runs build/sim-a6b-cmp-tt and build/sim-cmp-base-tt).
+Step 9 follows from the split above. It makes both shares smaller and keeps the 200 fF storage capacitors, so the planted fault of a first stage with a quarter of its load still fails the noise row. The latch's cross-coupled pairs are 8/0.52 um, four times the area. The second preamplifier is 56/0.35 um, the same gate area as before with four times the W/L, and a 24 fF capacitor from each input to the opposite output cancels most of its gate-drain overlap, as in the first stage. Its tail is one unit smaller (150 uA), which pays for the switching current of the larger latch. The comparator draws 344.1 uA at tt, against 347.1 uA before (`comparator_ua`, `signoff sim signoff/hingeref_sar.toml comparator --corner tt`, schematic, runs build/sim-a6b-cmp-tt and build/sim-cmp-base-tt).
 
 The 16 draws read -331.3 to 446.7 uV with a sigma of 201 uV (mean 41 uV), all inside ±600 uV, which leaves 44% of the ±800 uV limit on the largest (`signoff sim signoff/hingeref_sar.toml comparator_offset --corner tt --samples 16 -j 2 --out build/sim-a6-offset`, schematic, extracted array, runs/attempts/comparator_offset-6.md). The new capacitors come ahead of the latch in the netlist, so these are new draws for the latch, while the preamplifiers keep theirs.
 
