@@ -63,6 +63,25 @@ module logic_bench;
         was_testing = adc.conversion.testing;
     end
 
+    // Fine array lines: the fine groups leave vfm and the coarse terminations share their node
+    // only in the fine trials of a conversion frame (cycles 10 to 14); a test frame keeps the
+    // fine groups on their lines from cycle 15 before it and never shares
+    always @(negedge clk) begin
+        if (rst_n) begin
+            logic fine_trials;
+            fine_trials = adc.conversion.cycle >= 4'd10 && adc.conversion.cycle <= 4'd14;
+            if (adc.conversion.cycle == 4'd15)
+                check(adc.fine_en === adc.conversion.testing && adc.share === 1'b0,
+                      $sformatf("fine_en %b, share %b in cycle 15 before a frame with testing %b",
+                                adc.fine_en, adc.share, adc.conversion.testing));
+            else
+                check(adc.fine_en === (adc.conversion.testing || fine_trials)
+                      && adc.share === (!adc.conversion.testing && fine_trials),
+                      $sformatf("fine_en %b, share %b in cycle %0d with testing %b", adc.fine_en,
+                                adc.share, adc.conversion.cycle, adc.conversion.testing));
+        end
+    end
+
     // Test-mode stream as a tester reads it: every change of test_phase starts a frame, whose
     // five decisions come out on test_bit in that cycle and the four after it, MSB first
     int null_sum [2];
@@ -136,7 +155,7 @@ module logic_bench;
         adc.core.noise_v = 0.0;
         @(posedge valid);
         #1;
-        check_conversion(0.1);
+        check_conversion(0.1 + 0.5 * LSB);
     endtask
 
     // Codes on both sides of every coarse edge and of the ramp bench's codes
@@ -148,8 +167,9 @@ module logic_bench;
 
         // Reset state
         #(PERIOD);
-        check(adc.sample === 1'b1 && adc.track === 1'b1 && valid === 1'b0 && code === 10'd0,
-              "reset state of sample, track, valid or code");
+        check(adc.sample === 1'b1 && adc.track === 1'b1 && valid === 1'b0 && code === 10'd0
+              && adc.fine_en === 1'b0 && adc.share === 1'b0,
+              "reset state of sample, track, valid, code, fine_en or share");
         #(2 * PERIOD) rst_n = 1'b1;
         @(posedge valid);
         #1;
@@ -163,15 +183,16 @@ module logic_bench;
             check_conversion(((state >> 16) % 1024 + 0.5) * LSB - 0.8);
         end
 
-        // Clipping, and an overrange input followed by a normal one
+        // Clipping, and an overrange input followed by a normal one. Normal inputs sit mid-code,
+        // because an input exactly on an edge is decided by the last bit of the arithmetic.
         check_conversion(-0.9);
         check_conversion(0.9);
         check_conversion(-0.8 + 0.01 * LSB);
         check_conversion(0.8 - 0.01 * LSB);
         check_conversion(1.2);
-        check_conversion(-0.25);
+        check_conversion(-0.25 + 0.5 * LSB);
         check_conversion(-1.2);
-        check_conversion(0.25);
+        check_conversion(0.25 + 0.5 * LSB);
 
         // Reset in the middle of the trials, then a normal conversion
         vinp = COMMON_MODE + 0.1;
@@ -179,12 +200,12 @@ module logic_bench;
         wait_cycle(4'd8);
         #2 rst_n = 1'b0;
         #1 check(adc.sample === 1'b1 && adc.track === 1'b1 && valid === 1'b0 && code === 10'd0
-                 && adc.comp_en === 1'b0 && adc.fine_en === 1'b1,
+                 && adc.comp_en === 1'b0 && adc.fine_en === 1'b0 && adc.share === 1'b0,
                  "state right after a reset in the middle of a frame");
         #(2 * PERIOD) rst_n = 1'b1;
         @(posedge valid);
         #1 check(code == expected_code(0.2), "first code after a reset in the middle of a frame");
-        check_conversion(-0.3);
+        check_conversion(-0.3 + 0.5 * LSB);
 
         // Test mode on both signs of the ratio error
         check_test_mode(1.5e-2, 128);

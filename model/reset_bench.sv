@@ -11,7 +11,7 @@ module reset_bench;
     logic       rst_n = 1'b0;
     logic       test_mode = 1'b0;
     logic       dec = 1'b0;
-    logic       sample, track, comp_en, fine_en, valid, test_bit, test_phase;
+    logic       sample, track, comp_en, fine_en, share, valid, test_bit, test_phase;
     logic [4:0] coarse_p, coarse_n;
     logic [5:0] fine_p, fine_n;
     logic [9:0] code;
@@ -21,7 +21,7 @@ module reset_bench;
     always #(PERIOD / 2) clk = !clk;
 
     // One flag a port, set the first time any of its bits is X or Z
-    localparam int PORTS = 12;
+    localparam int PORTS = 13;
     logic [PORTS-1:0] unknown = '0;
     logic checking = 1'b0;
 
@@ -39,6 +39,7 @@ module reset_bench;
             unknown[9]  |= $isunknown(valid);
             unknown[10] |= $isunknown(test_bit);
             unknown[11] |= $isunknown(test_phase);
+            unknown[12] |= $isunknown(share);
         end
     end
 
@@ -50,7 +51,8 @@ module reset_bench;
     end
 
     string names [PORTS] = '{"sample", "track", "comp_en", "coarse_p", "coarse_n", "fine_p",
-                             "fine_n", "fine_en", "code", "valid", "test_bit", "test_phase"};
+                             "fine_n", "fine_en", "code", "valid", "test_bit", "test_phase",
+                             "share"};
 
     initial begin
         // Registers start unknown; reset is held from time zero and checked from the first edge

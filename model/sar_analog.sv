@@ -1,9 +1,13 @@
 // Real-number model of the analog core of hingeref-sar: sampling, both capacitor arrays, the
 // top switches and the comparator. Every top plate follows from charge conservation with each
-// group's own capacitance, a floating fine group keeps the charge of its bottom plate, and the
-// comparator adds its offset, a seeded Gaussian noise and, in the coarse trials, the residue of
-// the scaled reference. The parameters come from a file named by +params=, one "name value"
-// line each in volts, farads, degrees Celsius or LSB, all of them required.
+// group's own capacitance. Outside the fine trials every fine group rests on vfm; in the fine
+// trials of a conversion (share high) the two coarse terminations are tied to one floating shared_level,
+// which is solved together with both top plates. The comparator adds its offset, a seeded
+// Gaussian noise, and in the fine trials the span error of the scaled reference and the shift
+// between coarse and fine trials that the circuit leaves. The parameters come from a file named
+// by +params=, one "name value" line each in volts, farads, degrees Celsius or LSB, all of them
+// required. With +latches=FILE every latch writes "trial difference attenuation", the
+// top-plate difference before offset and noise and the attenuation of that trial.
 `timescale 1ns / 1ps
 
 module sar_analog (
@@ -16,6 +20,7 @@ module sar_analog (
     input  logic [5:0] fine_p,
     input  logic [5:0] fine_n,
     input  logic       fine_en,
+    input  logic       share,
     input  real        vinp,
     input  real        vinn,
     output logic       dec
@@ -24,27 +29,35 @@ module sar_analog (
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real LSB = 1.6 / 1024.0;
     localparam int GROUPS = 12;             // c16 c8 c4 c2 c1 ct f16 f8 f4 f2 f1 ft
+    localparam int TERMINATION = 5;
     localparam int FIRST_FINE = 6;
+    localparam int FIRST_FINE_TRIAL = 6;
+    localparam int TRIALS = 10;
     localparam int P = 0;
     localparam int N = 1;
 
     // Parameters of the corner
-    real vrefp, vrefn, vfp, vfn, vcm, temp_c;
-    real offset_v, noise_v, residue_lsb;
+    real vrefp, vrefn, vfp, vfn, vfm, vcm, temp_c;
+    real offset_v, noise_v, fine_shift_lsb;
+    real span_error [FIRST_FINE_TRIAL:TRIALS];
     real cap [2][GROUPS];                   // each group's capacitance to its top plate
-    real bottom_cap [2][GROUPS];            // fine bottom plate to ground, seen while floating
+    real termination_bottom_cap [2];        // coarse termination's bottom plate to ground
     real top_cap [2];                       // top plate to ground: wiring and comparator input
     integer seed;
     integer ktc;
 
-    // State of each side
+    // State of both sides
     logic held [2];                         // top plate at vcm
     real  top_charge [2];
-    logic floating [2][GROUPS];
-    real  bottom_charge [2][GROUPS];
-    real  bottom [2][GROUPS];               // bottom-plate voltages
+    logic shared;                           // terminations on the shared shared_level
+    real  shared_charge;
+    real  shared_voltage;
+    real  bottom [2][GROUPS];               // bottom-plate voltages of the driven groups
     real  top [2];
     logic tracked;                          // track as the last update left it
+    real  span_scale;                       // 1 + span error of the trial being latched
+    int   trial;                            // trial of the frame, 1 to 10, 0 outside them
+    integer latch_log;
 
     // Parameter file
     string names [$];
@@ -72,35 +85,41 @@ module sar_analog (
                     cap[side][g] = value;
                     found = 1'b1;
                 end
-                if (g >= FIRST_FINE && name == $sformatf("bf%s%s", suffix, group_name(g))) begin
-                    bottom_cap[side][g] = value;
-                    found = 1'b1;
-                end
+            end
+            if (name == $sformatf("bc%st", suffix)) begin
+                termination_bottom_cap[side] = value;
+                found = 1'b1;
             end
             if (name == $sformatf("ctop_%s", suffix)) begin
                 top_cap[side] = value;
                 found = 1'b1;
             end
         end
+        for (int k = FIRST_FINE_TRIAL; k <= TRIALS; k++)
+            if (name == $sformatf("span_error_%0d", k)) begin
+                span_error[k] = value;
+                found = 1'b1;
+            end
         if (!found) begin
             if (name == "vrefp") vrefp = value;
             else if (name == "vrefn") vrefn = value;
             else if (name == "vfp") vfp = value;
             else if (name == "vfn") vfn = value;
+            else if (name == "vfm") vfm = value;
             else if (name == "vcm") vcm = value;
             else if (name == "temp") temp_c = value;
             else if (name == "offset_v") offset_v = value;
             else if (name == "noise_v") noise_v = value;
-            else if (name == "residue_lsb") residue_lsb = value;
+            else if (name == "fine_shift_lsb") fine_shift_lsb = value;
             else if (name == "seed") seed = integer'(value);
             else if (name == "ktc") ktc = integer'(value);
             else $fatal(1, "Error: unknown model parameter %s", name);
         end
     endfunction
 
-    // 12 group capacitances and 6 fine bottom capacitances a side, the top capacitance of
-    // each side, and 11 scalars
-    localparam int PARAMETER_COUNT = 2 * (GROUPS + 6 + 1) + 11;
+    // 12 group capacitances, the termination's bottom capacitance and the top capacitance of
+    // each side, five span errors and 12 scalars
+    localparam int PARAMETER_COUNT = 2 * (GROUPS + 2) + (TRIALS - FIRST_FINE_TRIAL + 1) + 12;
 
     task automatic load_parameters();
         string path, line, name;
@@ -127,7 +146,7 @@ module sar_analog (
         if (names.size() != PARAMETER_COUNT)
             $fatal(1, "Error: %0d model parameters in %s, %0d expected", names.size(), path,
                    PARAMETER_COUNT);
-        if (vrefp <= vrefn || vfp <= vfn || noise_v < 0.0)
+        if (vrefp <= vrefn || vfp <= vfn || vfm <= vfn || vfm >= vfp || noise_v < 0.0)
             $fatal(1, "Error: model parameters out of order in %s", path);
     endtask
 
@@ -137,51 +156,37 @@ module sar_analog (
     endfunction
 
     // Level that each line puts on its bottom plate. The coarse terminations sit at vrefn on
-    // P and vrefp on N; a coarse group tracks the input while track is high.
+    // P and vrefp on N, and every coarse group tracks the input while track is high. A fine
+    // group rests on vfm while fine_en is low, otherwise it sits half the trial's span above
+    // or below vfm.
     function automatic real driven_level(int side, int g);
         logic [4:0] coarse;
         logic [5:0] fine;
+        real half_span;
         coarse = side == P ? coarse_p : coarse_n;
         fine = side == P ? fine_p : fine_n;
         if (g < FIRST_FINE) begin
             if (track)
                 return side == P ? vinp : vinn;
-            if (g == 5)
+            if (g == TERMINATION)
                 return side == P ? vrefn : vrefp;
             return coarse[4 - g] ? vrefp : vrefn;
+        end
+        if (!fine_en)
+            return vfm;
+        if (share) begin
+            half_span = span_scale * (vfp - vfn) / 2.0;
+            if (g == GROUPS - 1)
+                return fine[5] ? vfm + half_span : vfm - half_span;
+            return fine[4 - (g - FIRST_FINE)] ? vfm + half_span : vfm - half_span;
         end
         if (g == GROUPS - 1)
             return fine[5] ? vfp : vfn;
         return fine[4 - (g - FIRST_FINE)] ? vfp : vfn;
     endfunction
 
-    // Top plate and floating bottom plates from the charges
-    //   q_top = sum_i C_i (V_top - V_i) + C_top V_top
-    //   q_j   = C_j (V_j - V_top) + Cb_j V_j          for every floating group j
-    function automatic void balance(int side);
-        real numerator, denominator;
-        if (held[side]) begin
-            top[side] = vcm;
-        end else begin
-            numerator = top_charge[side];
-            denominator = top_cap[side];
-            for (int g = 0; g < GROUPS; g++) begin
-                real c = cap[side][g];
-                real cb = bottom_cap[side][g];
-                if (floating[side][g]) begin
-                    numerator += c * bottom_charge[side][g] / (c + cb);
-                    denominator += c * cb / (c + cb);
-                end else begin
-                    numerator += c * bottom[side][g];
-                    denominator += c;
-                end
-            end
-            top[side] = numerator / denominator;
-        end
-        for (int g = 0; g < GROUPS; g++)
-            if (floating[side][g])
-                bottom[side][g] = (bottom_charge[side][g] + cap[side][g] * top[side])
-                                  / (cap[side][g] + bottom_cap[side][g]);
+    function automatic logic on_shared_node(int g);
+        return shared && g == TERMINATION;
     endfunction
 
     function automatic real total_cap(int side);
@@ -191,8 +196,71 @@ module sar_analog (
         return sum;
     endfunction
 
+    // Both top plates and the shared shared_level from the charges, for given top and shared charges
+    //   q_top = sum_i C_i (V_top - V_i) + C_top V_top
+    //   q_s   = sum_sides C_t (V_s - V_top) + Cb_t V_s
+    // Each top plate is (A + C_t V_s) / D, with A the top charge plus the driven groups' C V and
+    // D the side's whole capacitance; putting that into q_s gives V_s directly.
+    task automatic share_charges(input real charge_p, input real charge_n, input real charge_s,
+                         output real top_p, output real top_n, output real shared_level);
+        real known [2];
+        real whole [2];
+        real charge [2];
+        real numerator, denominator;
+        charge[P] = charge_p;
+        charge[N] = charge_n;
+        for (int side = 0; side < 2; side++) begin
+            known[side] = charge[side];
+            whole[side] = total_cap(side);
+            for (int g = 0; g < GROUPS; g++)
+                if (!on_shared_node(g))
+                    known[side] += cap[side][g] * bottom[side][g];
+        end
+        shared_level = 0.0;
+        if (shared) begin
+            numerator = charge_s;
+            denominator = 0.0;
+            for (int side = 0; side < 2; side++) begin
+                real c = cap[side][TERMINATION];
+                numerator += c * known[side] / whole[side];
+                denominator += c + termination_bottom_cap[side] - c * c / whole[side];
+            end
+            shared_level = numerator / denominator;
+            for (int side = 0; side < 2; side++)
+                known[side] += cap[side][TERMINATION] * shared_level;
+        end
+        top_p = held[P] ? vcm : known[P] / whole[P];
+        top_n = held[N] ? vcm : known[N] / whole[N];
+    endtask
+
+    task automatic balance();
+        share_charges(top_charge[P], top_charge[N], shared_charge, top[P], top[N], shared_voltage);
+    endtask
+
+    // Top-plate difference for a differential input one volt higher, from the same charges
+    // with the input's share moved. A higher input lowers each top plate's charge by its coarse
+    // capacitance, and in the fine trials the shared shared_level holds the charge that its plates took
+    // from the top plates as they stood in the last coarse trial.
+    task automatic attenuation(output real gain);
+        real coarse [2];
+        real top_p, top_n, shared_level, moved_p, moved_n, moved_s;
+        for (int side = 0; side < 2; side++) begin
+            coarse[side] = 0.0;
+            for (int g = 0; g < FIRST_FINE; g++)
+                coarse[side] += cap[side][g];
+        end
+        moved_s = shared_charge;
+        if (shared)
+            moved_s += cap[P][TERMINATION] * coarse[P] / 2.0 / total_cap(P)
+                       - cap[N][TERMINATION] * coarse[N] / 2.0 / total_cap(N);
+        share_charges(top_charge[P], top_charge[N], shared_charge, top_p, top_n, shared_level);
+        share_charges(top_charge[P] - coarse[P] / 2.0, top_charge[N] + coarse[N] / 2.0, moved_s,
+              moved_p, moved_n, shared_level);
+        gain = (top_p - top_n) - (moved_p - moved_n);
+    endtask
+
     // New line states, in the order the circuit takes them: the top switch opens before the
-    // bootstrapped switches let go, then the fine groups float or reconnect, then the
+    // bootstrapped switches let go, the terminations three-state onto the shared shared_level, then the
     // drivers move the bottom plates
     task automatic update();
         for (int side = 0; side < 2; side++) begin
@@ -212,41 +280,44 @@ module sar_analog (
             end else if (sample) begin
                 held[side] = 1'b1;
             end
-
-            for (int g = FIRST_FINE; g < GROUPS; g++) begin
-                if (!fine_en && !floating[side][g]) begin
-                    bottom_charge[side][g] = cap[side][g] * (bottom[side][g] - top[side])
-                                             + bottom_cap[side][g] * bottom[side][g];
-                    floating[side][g] = 1'b1;
-                end else if (fine_en) begin
-                    floating[side][g] = 1'b0;
-                end
-            end
-
-            for (int g = 0; g < GROUPS; g++)
-                if (!floating[side][g])
-                    bottom[side][g] = driven_level(side, g);
-            balance(side);
         end
+
+        if (share && !shared) begin
+            shared_charge = 0.0;
+            for (int side = 0; side < 2; side++)
+                shared_charge += cap[side][TERMINATION] * (bottom[side][TERMINATION] - top[side])
+                                 + termination_bottom_cap[side] * bottom[side][TERMINATION];
+            shared = 1'b1;
+        end else if (!share) begin
+            shared = 1'b0;
+        end
+
+        for (int side = 0; side < 2; side++)
+            for (int g = 0; g < GROUPS; g++)
+                if (!on_shared_node(g))
+                    bottom[side][g] = driven_level(side, g);
+        balance();
+        if (shared)
+            for (int side = 0; side < 2; side++)
+                bottom[side][TERMINATION] = shared_voltage;
         tracked = track;
     endtask
 
-    // Attenuation from the input to the top plates with the fine groups floating
-    function automatic real coarse_attenuation();
-        real coarse = 0.0;
-        for (int g = 0; g < FIRST_FINE; g++)
-            coarse += cap[P][g];
-        return coarse / (total_cap(P) - cap[P][6] - cap[P][7] - cap[P][8] - cap[P][9]
-                         - cap[P][10] - cap[P][11]);
-    endfunction
-
     initial begin
+        string path;
         load_parameters();
-        for (int side = 0; side < 2; side++) begin
-            held[side] = 1'b1;
-            for (int g = 0; g < GROUPS; g++)
-                floating[side][g] = 1'b0;
+        latch_log = 0;
+        if ($value$plusargs("latches=%s", path)) begin
+            latch_log = $fopen(path, "w");
+            if (latch_log == 0)
+                $fatal(1, "Error: cannot write %s", path);
         end
+        held[P] = 1'b1;
+        held[N] = 1'b1;
+        shared = 1'b0;
+        shared_charge = 0.0;
+        span_scale = 1.0;
+        trial = 0;
         dec = 1'b0;
         tracked = 1'b0;
         #0.001 update();
@@ -257,16 +328,45 @@ module sar_analog (
         #0.1 update();
     end
 
-    // Latch at the falling edge. A trial decided with the fine groups floating is a coarse
-    // trial and carries the scaled reference's residue.
+    // Latch at the falling edge. The fine trials of a conversion see the span of their own
+    // latch instant and the circuit's shift between coarse and fine trials.
     always @(negedge clk) begin
         if (comp_en) begin
-            real difference;
-            difference = top[P] - top[N] - offset_v + noise_v * gaussian();
-            if (!fine_en)
-                difference += residue_lsb * LSB * coarse_attenuation();
+            real difference, gain;
+            trial = sample ? 0 : trial + 1;
+            if (share && trial >= FIRST_FINE_TRIAL && trial <= TRIALS) begin
+                span_scale = 1.0 + span_error[trial];
+                update_levels();
+            end
+            difference = top[P] - top[N];
+            attenuation(gain);
+            if (latch_log != 0)
+                $fdisplay(latch_log, "%0d %.9e %.9e", trial, difference, gain);
+            if (share)
+                difference += fine_shift_lsb * LSB * gain;
+            difference += -offset_v + noise_v * gaussian();
             dec <= difference > 0.0;
+            span_scale = 1.0;
+            update_levels();
+        end else begin
+            trial = 0;
         end
+    end
+
+    // Fine levels of the present span, with every charge kept
+    task automatic update_levels();
+        for (int side = 0; side < 2; side++)
+            for (int g = FIRST_FINE; g < GROUPS; g++)
+                bottom[side][g] = driven_level(side, g);
+        balance();
+        if (shared)
+            for (int side = 0; side < 2; side++)
+                bottom[side][TERMINATION] = shared_voltage;
+    endtask
+
+    final begin
+        if (latch_log != 0)
+            $fclose(latch_log);
     end
 
 endmodule
