@@ -1,9 +1,9 @@
 * model_array: capacitances of both arrays for the model, from AC currents at 1 MHz
 
 * The sources below are measurement terminals, each an AC ground unless it is the one driven.
-* The coarse bottom plates are held directly. The fine groups keep their drivers, floated as
-* in the coarse trials, so the drivers' junctions and dummies count in their bottom-plate
-* capacitance. The open top switches count in the top plates' capacitance to ground.
+* Every bottom plate is held directly, because every group is driven in every trial. The fine
+* drivers stay in place, resting on vfm, and load only their own terminals. The open top
+* switches count in the top plates' capacitance to ground.
 .csparam frequency=1e6
 .param vfine=0.55
 .param vcm=0.8
@@ -11,6 +11,7 @@
 vsupply vdd 0 {vdd}
 vfp_terminal vfp 0 0.5625
 vfn_terminal vfn 0 0.5375
+vfm_terminal vfm 0 0.55
 vcm_terminal vcm 0 {vcm}
 
 * P array
@@ -28,7 +29,7 @@ vfp2 fp2 0 dc {vfine} ac 0
 vfp1 fp1 0 dc {vfine} ac 0
 vfpt fpt 0 dc {vfine} ac 0
 xdac_p top_p cp16 cp8 cp4 cp2 cp1 cpt fp16 fp8 fp4 fp2 fp1 fpt 0 cdac
-xfine_p vdd 0 vfp vfn 0 0 0 0 0 0 0 fp16 fp8 fp4 fp2 fp1 fpt fine_driver
+xfine_p vdd 0 vfp vfn vfm 0 0 0 0 0 0 0 fp16 fp8 fp4 fp2 fp1 fpt fine_driver
 xtop_p vdd 0 0 top_p vcm top_switch
 
 * N array
@@ -46,7 +47,7 @@ vfn2 fn2 0 dc {vfine} ac 0
 vfn1 fn1 0 dc {vfine} ac 0
 vfnt fnt 0 dc {vfine} ac 0
 xdac_n top_n cn16 cn8 cn4 cn2 cn1 cnt fn16 fn8 fn4 fn2 fn1 fnt 0 cdac
-xfine_n vdd 0 vfp vfn 0 0 0 0 0 0 0 fn16 fn8 fn4 fn2 fn1 fnt fine_driver
+xfine_n vdd 0 vfp vfn vfm 0 0 0 0 0 0 0 fn16 fn8 fn4 fn2 fn1 fnt fine_driver
 xtop_n vdd 0 0 top_n vcm top_switch
 
 .control
@@ -72,18 +73,16 @@ end
 alter @vtop_p[acmag] = 0
 alter @vtop_n[acmag] = 0
 
-* One fine group a side driven at a time. What its source gives and the top plate does not
-* take is its bottom plate's capacitance to ground.
-foreach size 16 8 4 2 1 t
-  alter @vfp{$size}[acmag] = 1
-  alter @vfn{$size}[acmag] = 1
-  ac lin 1 $&frequency $&frequency
-  foreach side p n
-    let bottom_ff = 1e15*(abs(imag(i(vf$side$size))) - abs(imag(i(vtop_$side))))/omega
-    echo "bf$side{$size}_ff = $&bottom_ff"
-  end
-  alter @vfp{$size}[acmag] = 0
-  alter @vfn{$size}[acmag] = 0
+* The coarse terminations alone. What their sources give and the top plates do not take is
+* the capacitance to ground of the node that they share in the fine trials.
+alter @vcpt[acmag] = 1
+alter @vcnt[acmag] = 1
+ac lin 1 $&frequency $&frequency
+foreach side p n
+  let bottom_ff = 1e15*(abs(imag(i(vc{$side}t))) - abs(imag(i(vtop_$side))))/omega
+  echo "bc{$side}t_ff = $&bottom_ff"
 end
+alter @vcpt[acmag] = 0
+alter @vcnt[acmag] = 0
 .endc
 .end

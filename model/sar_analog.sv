@@ -7,7 +7,7 @@
 // between coarse and fine trials that the circuit leaves. The parameters come from a file named
 // by +params=, one "name value" line each in volts, farads, degrees Celsius or LSB, all of them
 // required. With +latches=FILE every latch writes "trial difference attenuation", the
-// top-plate difference before offset and noise and the attenuation of that trial.
+// top-plate difference with the shift but before offset and noise, and the trial's attenuation.
 `timescale 1ns / 1ps
 
 module sar_analog (
@@ -329,25 +329,40 @@ module sar_analog (
     end
 
     // Latch at the falling edge. The fine trials of a conversion see the span of their own
-    // latch instant and the circuit's shift between coarse and fine trials.
+    // latch instant and the circuit's shift between coarse and fine trials. The attenuation
+    // depends only on the capacitances and on whether the node is shared, so each one is
+    // worked out once.
+    real gain_of [2];
+    logic gain_known [2] = '{1'b0, 1'b0};
+
     always @(negedge clk) begin
         if (comp_en) begin
-            real difference, gain;
+            real difference;
+            int mode;
+            logic spread;
             trial = sample ? 0 : trial + 1;
-            if (share && trial >= FIRST_FINE_TRIAL && trial <= TRIALS) begin
+            spread = share && trial >= FIRST_FINE_TRIAL && trial <= TRIALS
+                     && span_error[trial] != 0.0;
+            if (spread) begin
                 span_scale = 1.0 + span_error[trial];
                 update_levels();
             end
+            mode = shared ? 1 : 0;
+            if (!gain_known[mode]) begin
+                attenuation(gain_of[mode]);
+                gain_known[mode] = 1'b1;
+            end
             difference = top[P] - top[N];
-            attenuation(gain);
+            if (shared)
+                difference += fine_shift_lsb * LSB * gain_of[mode];
             if (latch_log != 0)
-                $fdisplay(latch_log, "%0d %.9e %.9e", trial, difference, gain);
-            if (share)
-                difference += fine_shift_lsb * LSB * gain;
+                $fdisplay(latch_log, "%0d %.9e %.9e", trial, difference, gain_of[mode]);
             difference += -offset_v + noise_v * gaussian();
             dec <= difference > 0.0;
-            span_scale = 1.0;
-            update_levels();
+            if (spread) begin
+                span_scale = 1.0;
+                update_levels();
+            end
         end else begin
             trial = 0;
         end

@@ -74,4 +74,106 @@ test model-3.3 {a header library that cannot be read fails} -body {
     model::mismatch_header $path 7 [makeFile {} sampled.spice]
 } -returnCodes error -match glob -result {no file at *no_such.lib}
 
+# Deck edits
+test model-4.1 {an edit found once is made} -body {
+    model::edit_deck "a\n.param trials=48\nwhile trial < 48" \
+        {{.param trials=48} {.param trials=24} {while trial < 48} {while trial < 24}} deck.sp
+} -result "a\n.param trials=24\nwhile trial < 24"
+test model-4.2 {an edit missing from the deck fails} -body {
+    model::edit_deck "a\n.param trials=36" {{.param trials=48} {.param trials=24}} deck.sp
+} -returnCodes error -result {deck.sp holds ".param trials=48" 0 times, once expected}
+test model-4.3 {an edit found twice fails} -body {
+    model::edit_deck "x=48 x=48" {x=48 x=24} deck.sp
+} -returnCodes error -result {deck.sp holds "x=48" 2 times, once expected}
+test model-4.4 {control lines go ahead of the last .endc} -body {
+    set text [model::read_text [file join $cases deck_control.sp]]
+    lrange [split [model::insert_control $text {echo "w = 2"} deck.sp] \n] 4 6
+} -result {{echo "v = $&v(a)"} {echo "w = 2"} .endc}
+test model-4.5 {a deck without .endc fails} -body {
+    model::insert_control "v1 a 0 1\n.end" {echo x} deck.sp
+} -returnCodes error -result {deck.sp has no .endc to put the model's lines before}
+
+# Span errors and offset bounds
+test model-5.1 {span errors of the five fine trials} -body {
+    model::span_errors {span_error_6 -2e-3 span_error_7 1e-3 span_error_8 0 span_error_9 4e-4
+        span_error_10 -1e-4 residue_lsb 0.03} fine_settle
+} -result {span_error_6 -2e-3 span_error_7 1e-3 span_error_8 0 span_error_9 4e-4 span_error_10 -1e-4}
+test model-5.2 {a missing span error names the run} -body {
+    model::span_errors {span_error_6 0 span_error_7 0 span_error_8 0 span_error_9 0} fine_settle
+} -returnCodes error -result {the fine_settle run printed no span_error_10}
+test model-5.3 {a span error in percent is refused} -body {
+    model::span_errors {span_error_6 0 span_error_7 0 span_error_8 1.5 span_error_9 0
+        span_error_10 0} fine_settle
+} -returnCodes error -result {span_error_8 of the fine_settle run is 1.5, not a small relative error}
+test model-5.4 {offset bounds sit three sample sigmas either side of the nominal offset} -body {
+    lmap value [model::offset_bounds -20e-6 {100e-6 -100e-6 300e-6 -300e-6}] {
+        format %.1f [expr {1e6 * $value}]
+    }
+} -result {258.2 754.6 -794.6}
+
+# Latch records
+test model-6.1 {the last frame of ten trials is read} -body {
+    lindex [model::read_latches [file join $cases latch_two_frames.txt] latches \
+                {trial difference}] 9
+} -result 0.00009765625
+test model-6.2 {a frame cut short fails} -body {
+    model::read_latches [file join $cases latch_short_frame.txt] latches {trial difference}
+} -returnCodes error -match glob -result {*latch_short_frame.txt ends with 5 trials, not a frame of 10}
+test model-6.3 {a skipped trial fails} -body {
+    model::read_latches [file join $cases latch_skipped_trial.txt] latches {trial difference}
+} -returnCodes error -match glob -result {line 19 of *gives trial 9 after 7 trials}
+test model-6.4 {a garbled number fails} -body {
+    model::read_latches [file join $cases latch_garbled.txt] latches {trial difference}
+} -returnCodes error -match glob -result {line 18 of * does not parse: 7 -0.0007x8125}
+test model-6.5 {a missing file fails} -body {
+    model::read_latches [file join $cases no_such.txt] latches {trial difference}
+} -returnCodes error -match glob -result {no latches at *no_such.txt}
+test model-6.6 {a model line without its attenuation fails} -body {
+    model::read_latches [file join $cases latch_two_frames.txt] latches \
+        {trial difference attenuation}
+} -returnCodes error -match glob -result {line 2 of * is not 'trial difference attenuation': 1 0.1}
+
+# Attenuations, boundary step and top-plate agreement
+test model-7.1 {coarse and fine attenuations in that order} -body {
+    model::attenuations [model::read_latches [file join $cases latch_model.txt] latches \
+                             {trial difference attenuation}]
+} -result {5.0e-01 4.0e-01}
+test model-7.2 {an attenuation that changes within the fine trials fails} -body {
+    model::attenuations [model::read_latches [file join $cases latch_model_uneven.txt] \
+                             latches {trial difference attenuation}]
+} -returnCodes error -result {the model's attenuation in trial 9 is 4.1e-01, not 0.4}
+test model-7.3 {boundary step of a 1 mV offset through 0.5 and 0.4} -body {
+    list [format %.4f [model::boundary_step 1e-3 0.5 0.4]] \
+        [format %.4f [model::boundary_step -1e-3 0.4 0.5]] \
+        [format %.4f [model::boundary_step 1e-3 0.5 0.5]]
+} -result {0.3200 0.3200 0.0000}
+test model-7.4 {no attenuation, no step} -body {
+    model::boundary_step 1e-3 0.5 0
+} -returnCodes error -result {attenuations must be positive, got 0.5 and 0}
+test model-7.5 {the worst trial late, referred through the fine attenuation} -body {
+    set model [model::read_latches [file join $cases latch_model.txt] model \
+                   {trial difference attenuation}]
+    set measured [model::read_latches [file join $cases latch_late_worst.txt] transistors \
+                      {trial difference}]
+    lassign [model::top_difference $measured $model] value trial
+    list [format %.4f $value] $trial
+} -result {0.4000 8}
+test model-7.6 {the worst trial early} -body {
+    set model [model::read_latches [file join $cases latch_model.txt] model \
+                   {trial difference attenuation}]
+    set measured [model::read_latches [file join $cases latch_early_worst.txt] transistors \
+                      {trial difference}]
+    lassign [model::top_difference $measured $model] value trial
+    list [format %.4f $value] $trial
+} -result {0.5120 3}
+test model-7.7 {the same frame gives no difference} -body {
+    set model [model::read_latches [file join $cases latch_model.txt] model \
+                   {trial difference attenuation}]
+    set measured [lmap values $model {lindex $values 0}]
+    format %.4f [lindex [model::top_difference $measured $model] 0]
+} -result 0.0000
+test model-7.8 {a short frame is refused} -body {
+    model::top_difference {0.1 0.2} {{0.1 0.5} {0.2 0.5}}
+} -returnCodes error -result {top-plate differences need ten trials from each side}
+
 cleanupTests
