@@ -240,12 +240,19 @@ proc model::simulate {name deck header {includes {}} {edits {}} {control {}}} {
 proc model::start_queue {directories} {
     variable folder
     set script [file join $folder queue.sh]
-    set lines {}
+    set lines [list {trap 'kill $run 2>/dev/null; exit 1' TERM}]
     foreach directory $directories {
-        lappend lines "(cd '$directory' && ngspice -b run.sp > run.log 2>&1) || echo '$directory'"
+        lappend lines "(cd '$directory' && exec ngspice -b run.sp > run.log 2>&1) &" \
+            {run=$!} "wait \$run || echo '$directory'"
     }
     model::write_text $script [join $lines \n]\n
     return [open [list | sh $script 2>@1] r]
+}
+
+# Ends the queue and its running simulation, when the bench stops before it has collected it
+proc model::stop_queue {channel} {
+    catch {exec kill -TERM {*}[pid $channel]}
+    catch {close $channel}
 }
 
 # Waits for the queue; a folder that it names is a run that ngspice stopped
@@ -520,6 +527,24 @@ proc model::main {} {
     }
     lappend queued [model::prepare sampling benches/sampling.sp $header [list $standard_cells]]
     set queue [model::start_queue $queued]
+    if {[catch {model::after_queue $queue $queued $header $temperature $standard_cells $start} \
+             message options]} {
+        model::stop_queue $queue
+        return -options $options $message
+    }
+}
+
+# Everything after the queue has started; the queue is collected once the ramp is done
+proc model::after_queue {queue queued header temperature standard_cells start} {
+    variable root
+    variable folder
+    variable points
+    variable cycles
+    variable level_dbfs
+    variable ratio_samples
+    variable array_seed
+    variable model_seed
+    variable latch_frame
 
     # Scaled reference, nominal and over the mismatch seeds
     set figures [model::simulate ratio benches/ratio.sp $header {} {} \

@@ -7,35 +7,54 @@ The `model` bench (`benches/model.tcl`) runs the real-number model of the conver
 | Model parameter | Source at the corner |
 |---|---|
 | vrefp, vrefn, vcm | `benches/ratio.sp`, on chip after the 10 Ohm bench lines |
-| vfp, vfn | `benches/ratio.sp`, then the span scaled about its midpoint to the ratio's 3-sigma bounds for the sine and the edges |
+| vfp, vfn, vfm | `benches/ratio.sp` (vfm printed by a line that the model bench adds to its copy), then the span scaled about its midpoint to the ratio's 3-sigma bounds for the record |
 | ratio sigma | `benches/ratio.sp` under the kit's mismatch sections with seeds 1 to 16, the sample standard deviation of error_pct |
 | cp16 .. fnt | `benches/model_array.sp`, AC current into each group's bottom plate with the top plates driven |
-| bfp16 .. bfnt | `benches/model_array.sp`, AC current of each fine group's own source less what reaches the top plate |
+| bcpt, bcnt | `benches/model_array.sp`, AC current of each coarse termination's own source less what reaches the top plate |
 | ctop_p, ctop_n | the array's top plate to ground (extracted parasitic and the open top switch), plus the 150 fF wiring estimate read from `spice/hingeref_sar.spice`, plus the comparator's input capacitance (input_ff of `benches/comparator_noise.sp`) |
-| offset_v | trip point of `benches/comparator_offset.sp` on the nominal header |
+| offset_v | trip point of `benches/comparator_offset.sp` on the nominal header for the agreement runs, and that trip point plus or minus three sigma of the trip points of seeds 1 to 16 for the record |
 | noise_v | input_uv of `benches/comparator_noise.sp`, the root-sum of both phases |
-| residue_lsb | residue_lsb of `benches/fine_settle.sp` |
+| span_error_6 .. span_error_10 | the same figures of `benches/fine_settle.sp`, the relative span error (vfp - vfn) / vf_settled - 1 at each fine latch instant |
+| fine_shift_lsb | fine_shift_lsb of `benches/sampling.sp` |
 | temp | the corner's temperature |
 
 The model decides 1 when top_p - top_n - offset_v is positive. The offset bench ramps the same top-plate difference and prints the input at which the decision turns to 1, so its trip point goes into offset_v unchanged (a trip point of -17.9 uV is offset_v = -17.9e-6).
 
-The array deck keeps the fine drivers in place and floated, as in the coarse trials, because their transmission gates and tap dummies make up most of a floating group's bottom-plate capacitance (451 fF on group 16 at tt, of which the extracted array gives about 90 fF). Coupling between two floating fine groups is counted as capacitance to ground, since the model has no term for it. The deck is run once on the nominal header, for the agreement, and once under the mismatch sections with seed 1, which is the capacitor draw for the sine and the edges. Each array must hold 64 units within 20% of 38 fF and each group must be within 3% of its number of units, otherwise the bench stops.
+## How the model follows the charges
+
+Every group of both arrays is driven in every cycle, so each top plate is its charge plus the driven groups' C V, over the side's whole capacitance. While fine_en is low (tracking and the coarse trials) every fine group sits on vfm. In the fine trials of a conversion frame (share high) the two coarse terminations leave vrefn and vrefp and are tied to one floating node. Its charge is taken at that instant from both terminations and their bottom-plate capacitance, and the node is then solved together with both top plates. The node enters each top plate linearly, so putting the two top-plate expressions into the node's charge gives its voltage in one step and no iteration is needed. A test frame keeps fine_en high and share low, and the fine groups sit on vfp or vfn from their lines.
+
+In fine trial k the fine groups of both sides sit at vfm plus or minus half of (vfp - vfn)(1 + span_error_k), so the span error reaches the top plates with the code weight and sign of that trial, (f - 16) e fine steps. The coarse trials see no span error, since the fine plates rest on vfm there. The fine trials also see fine_shift_lsb, added to the top-plate difference through the fine-trial attenuation. It has the sign of the sampling bench's trial errors (top plate over attenuation less the ideal DAC level less the input), so a positive shift raises the fine trials' top-plate difference.
+
+The attenuation is worked out from the same charges: the top-plate difference is solved again with the top-plate charges that an input 1 V higher would have left, and in the fine trials also with the shared node's charge that this input would have left at the last coarse trial. With both sides' arrays equal, the shared node moves only with the common mode, and the fine-trial attenuation equals the coarse-trial one. Only a mismatch between the two terminations separates them.
+
+The array deck holds every bottom plate directly, with the fine drivers in place, because no group floats any more. The terminations' bottom-plate capacitance comes from the extracted array only. The three-stated termination switch of the coarse driver is not in the deck yet, so bcpt and bcnt are lower than the node that the circuit shares, which makes the fine-trial attenuation slightly higher than it is. The deck is run once on the nominal header, for the agreement, and once under the mismatch sections with seed 1, which is the capacitor draw for the record. Each array must hold 64 units within 20% of 38 fF and each group must be within 3% of its number of units, otherwise the bench stops.
+
+## Comparator offset and its search
+
+The offset bench is run on the nominal header and on the mismatch headers of seeds 1 to 16 with 24 trials instead of 48, over the same ramp of about -3.2 to +3.2 mV. A trip point is then resolved to half a trial step, ±0.13 mV, where the full bench resolves ±0.07 mV. The sigma of 16 such points grows by the step's own spread of 0.077 mV rms, added in quadrature to a sigma near 430 uV (comparator-residual-offset.md), which is 0.7%. A sample whose trip point lies outside ±3.2 mV stops the bench. These 17 runs and the sampling bench go one after another in a second ngspice process beside the ratio, array, noise, fine_settle and ramp runs, so they add to the bench's processor time and not to its length, and the bench never runs more than two ngspice processes at once.
 
 ## Runs on the model
 
-| Run | Array | Ratio | Noise and kT/C | Figure |
-|---|---|---|---|---|
-| agreement | nominal | nominal | on, seed 1 | code_difference_lsb, the largest difference from the six codes of `benches/ramp.sp` at the same sampled inputs |
-| sine_high, sine_low | drawn | nominal ± 3 sigma | on, seed 1 | sndr_db and sfdr_db, the lower of the two runs each |
-| edges | drawn | the bound with the lower SNDR | off | dnl_lsb and inl_lsb, end-point fit, DNL over codes 1 to 1022 |
+| Run | Array | Ratio | Offset | Noise and kT/C | Figure |
+|---|---|---|---|---|---|
+| agreement | nominal | nominal | nominal | on, seed 1 | code_difference_lsb, the largest difference from the six codes of `benches/ramp.sp` at the same sampled inputs |
+| latches | nominal | nominal | nominal | off | top_difference_lsb, against the ramp's top plates in frame 3 |
+| sine_high_high .. sine_low_low | drawn | ±3 sigma | ±3 sigma | on, seed 1 | sndr_db and sfdr_db, the lowest of the four runs each |
+| edges | drawn | the bound with the lowest SNDR | both bounds | off | dnl_lsb and inl_lsb of the run with the larger abs(DNL), end-point fit, DNL over codes 1 to 1022 |
+| gains | drawn | as the dnl run | as the dnl run | off | coarse_attenuation, fine_attenuation and boundary_step_lsb |
 
-The sine is 4096 samples at -1 dBFS (0.712 V peak differential) with 1949 cycles, 1.9033 MHz at 4 MS/s, so the record is coherent and needs no window. SNDR counts every bin but DC and the signal's.
+The sine is 4096 samples at -1 dBFS (0.712 V peak differential) with 1949 cycles, 1.9033 MHz at 4 MS/s, so the record is coherent and needs no window. SNDR counts every bin but DC and the signal's. The two runs of each ratio bound and the two edge searches run side by side as two vvp processes.
 
-Each run folder keeps the parameter files, inputs, codes and edges, and two files for plots, `linearity.txt` (code, INL, DNL) and `spectrum.txt` (bin, frequency, dBFS of the lower-SNDR run). `tclsh doc/plots/model_plots.tcl RUN_FOLDER doc/plots TITLE` draws `model_linearity.png` and `model_spectrum.png` from them.
+## Rows of the model
+
+boundary_step is the step that the comparator offset leaves at every coarse boundary, abs(Vos) (1/a_coarse - 1/a_fine) in LSB at the input. Vos is the larger of the two 3-sigma bounds, and both attenuations come from the gains run on the drawn array. The limit is 0.1 LSB.
+
+top_agreement compares the top-plate difference of the transistors and of the model at the ten latch instants of frame 3 of the ramp (code 341, whose bits alternate, so every trial moves the top plates both ways). The model bench adds a .save of both top plates and the clock to its copy of `benches/ramp.sp` and reads top_p - top_n at each falling clock edge after that frame's sample falls. The model converts the same sampled input without noise or kT/C, which the transient run lacks. Each difference is divided by the model's attenuation of that trial and given in LSB. Its limit of 0.1 LSB comes from the error budget: the DNL goal is 0.5 LSB, of which the capacitor draw takes about 0.3 LSB and the ratio and residue about 0.1 LSB (Figures below), so a model that may be off by more than 0.1 LSB at the latch could hide a miss of that goal. A wrong decision in the transistors shows here as a difference of at least half a trial's weight.
 
 ## Figures
 
-All figures below come from the model, on parameters from schematic runs of every block with the extracted `cdac`.
+The figures below come from the model before the fine arrays rested on vfm, when they floated through the coarse trials and the model added the fine_settle residue to every coarse trial. The model above has not been run on transistors yet, because the circuit that rests the fine arrays on vfm is not merged, and the bench stops without the span errors of fine_settle and the shift of sampling. These figures are from the model, on parameters from schematic runs of every block with the extracted `cdac`.
 
 Each corner was run once on commit 84ca216 (the circuits of c6cda73), and the sign-off run in the fresh-clone CI run of 30b5949 gave the same figures at every corner:
 
