@@ -547,7 +547,8 @@ proc model::after_queue {queue queued header temperature standard_cells start} {
     variable latch_frame
 
     # Scaled reference, nominal and over the mismatch seeds
-    set figures [model::simulate ratio benches/ratio.sp $header {} {} \
+    set figures [model::simulate ratio benches/ratio.sp $header {} \
+                     {{save vrefp vrefn vfp vfn } {save vrefp vrefn vfp vfn vfm }} \
                      {echo "vfm_v = $&v(vfm)"}]
     foreach name {vrefp vrefn vfp vfn vfm vcm} {
         set reference($name) [model::figure $figures ${name}_v ratio]
@@ -622,6 +623,8 @@ proc model::after_queue {queue queued header temperature standard_cells start} {
     }
     lassign [model::offset_bounds $offset $offsets] offset_sigma offset_high offset_low
     set fine_shift [model::figure $figures(sampling) fine_shift_lsb sampling]
+    set sampled_coarse_gain [model::figure $figures(sampling) attenuation sampling]
+    set sampled_fine_gain [model::figure $figures(sampling) fine_attenuation sampling]
 
     # Parameters shared by every model run. The model decides 1 when top_p - top_n is above
     # offset_v, and the offset bench's trip point is that same top-plate difference.
@@ -767,6 +770,7 @@ proc model::after_queue {queue queued header temperature standard_cells start} {
                                       {trial difference attenuation}]] coarse_gain fine_gain
     set offset_bound [expr {max(abs($offset_high), abs($offset_low))}]
     set step [model::boundary_step $offset_bound $coarse_gain $fine_gain]
+    set sampled_step [model::boundary_step $offset_bound $sampled_coarse_gain $sampled_fine_gain]
 
     set end [clock seconds]
     puts "Block runs took [expr {$blocks - $start}] s, the ramp [expr {$transistors - $blocks}] s\
@@ -787,6 +791,10 @@ proc model::after_queue {queue queued header temperature standard_cells start} {
     puts "boundary_step_lsb = [format %.4f $step]"
     puts "coarse_attenuation = [format %.5f $coarse_gain]"
     puts "fine_attenuation = [format %.5f $fine_gain]"
+    puts "Figures from the transistors: the sampling bench's attenuations and the step they give"
+    puts "sampling_coarse_attenuation = [format %.5f $sampled_coarse_gain]"
+    puts "sampling_fine_attenuation = [format %.5f $sampled_fine_gain]"
+    puts "sampling_boundary_step_lsb = [format %.4f $sampled_step]"
     puts "ratio_error_pct = [format %.4f $ratio_error]"
     puts "ratio_sigma_pct = [format %.4f $ratio_sigma]"
     puts "offset_uv = [format %.1f [expr {1e6 * $offset}]]"

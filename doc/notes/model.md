@@ -50,6 +50,8 @@ The sine is 4096 samples at -1 dBFS (0.712 V peak differential) with 1949 cycles
 
 boundary_step is the step that the comparator offset leaves at every coarse boundary, abs(Vos) (1/a_coarse - 1/a_fine) in LSB at the input. Vos is the larger of the two 3-sigma bounds, and both attenuations come from the gains run on the drawn array. The limit is 0.1 LSB.
 
+With every group driven in every trial, an input change moves the shared node by nothing: the charge that the node takes at the last coarse trial carries exactly the top plates' own input share, so the fine-trial attenuation equals the coarse-trial one for any array, mismatched or not. A model run with the P termination 10% large and its bottom capacitance at 10 fF gave 0.4623938886 in both (tests/cases/model_ideal.params so altered, not committed), and the row reads 0 to rounding. It fails only if a group floats again in one kind of trial. What the transistors do beyond linear charge sharing (junctions of the three-stated switch, drivers not settled) shows in the sampling bench's two attenuations, which the bench prints beside the model's as sampling_coarse_attenuation, sampling_fine_attenuation and the step they give, sampling_boundary_step_lsb, and in fine_shift_lsb, which the model carries.
+
 top_agreement compares the top-plate difference of the transistors and of the model at the ten latch instants of frame 3 of the ramp (code 341, whose bits alternate, so every trial moves the top plates both ways). The model bench adds a .save of both top plates and the clock to its copy of `benches/ramp.sp` and reads top_p - top_n at each falling clock edge after that frame's sample falls. The model converts the same sampled input without noise or kT/C, which the transient run lacks. Each difference is divided by the model's attenuation of that trial and given in LSB. Its limit of 0.1 LSB comes from the error budget: the DNL goal is 0.5 LSB, of which the capacitor draw takes about 0.3 LSB and the ratio and residue about 0.1 LSB (Figures below), so a model that may be off by more than 0.1 LSB at the latch could hide a miss of that goal. A wrong decision in the transistors shows here as a difference of at least half a trial's weight.
 
 ## Figures
