@@ -18,7 +18,8 @@ namespace eval model {
     variable groups {16 8 4 2 1 t}
     variable weights {16 8 4 2 1 1}
     variable offset_samples 16
-    variable offset_trials 24
+    variable offset_trials 16
+    variable offset_span 2.0m
     variable latch_frame 3
     variable fine_trials {6 7 8 9 10}
     variable lsb [expr {1.6 / 1024}]
@@ -497,6 +498,7 @@ proc model::main {} {
     variable model_seed
     variable offset_samples
     variable offset_trials
+    variable offset_span
     variable latch_frame
 
     set root [pwd]
@@ -513,10 +515,11 @@ proc model::main {} {
 
     set start [clock seconds]
 
-    # The offset bench with half its trials over the same ramp, nominal and on the sampled
-    # headers, and the sampling bench, queued beside the runs below
+    # The offset bench with a third of its trials over a shorter ramp, nominal and on the
+    # sampled headers, and the sampling bench, queued beside the runs below
     set shortened [list {.param trials=48} ".param trials=$offset_trials" \
-                        {while trial < 48} "while trial < $offset_trials"]
+                        {while trial < 48} "while trial < $offset_trials" \
+                        {.param span=3.2m} ".param span=$offset_span"]
     set queued [list [model::prepare comparator_offset benches/comparator_offset.sp $header {} \
                           $shortened]]
     for {set seed 1} {$seed <= $offset_samples} {incr seed} {

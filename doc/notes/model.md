@@ -32,7 +32,11 @@ The array deck holds every bottom plate directly, with the fine drivers in place
 
 ## Comparator offset and its search
 
-The offset bench is run on the nominal header and on the mismatch headers of seeds 1 to 16 with 24 trials instead of 48, over the same ramp of about -3.2 to +3.2 mV. A trip point is then resolved to half a trial step, ±0.13 mV, where the full bench resolves ±0.07 mV. The sigma of 16 such points grows by the step's own spread of 0.077 mV rms, added in quadrature to a sigma near 430 uV (comparator-residual-offset.md), which is 0.7%. A sample whose trip point lies outside ±3.2 mV stops the bench. These 17 runs and the sampling bench go one after another in a second ngspice process beside the ratio, array, noise, fine_settle and ramp runs, so they add to the bench's processor time and not to its length, and the bench never runs more than two ngspice processes at once.
+The offset bench is run on the nominal header and on the mismatch headers of seeds 1 to 16 with 16 trials instead of 48, over a ramp of -2 to +2 mV instead of ±3.2 mV. A trip point is then resolved to half a trial step, ±0.125 mV, where the full bench resolves ±0.067 mV. That step adds its own spread of 0.072 mV rms in quadrature to the sigma of the 16 points, 0.3% on a sigma near 430 uV (comparator-residual-offset.md), so the 3-sigma bound sits a little wide, never narrow. The 16 draws of step 8 in that note reach 714 uV, 2.8 of those sigmas below the end of the ramp. A sample whose trip point lies outside ±2 mV stops the bench with the trip-point error, and the bench would then need the longer ramp back.
+
+At tt on the circuit of 4c4a5da, one shortened run gave a trip point of -34.0 uV in 52 s, and the full bench -17.9 uV in 122 s, both beside five other ngspice processes on the machine (the probe folders build/sim-probe2, not committed). A 24-trial run over ±3.2 mV took 88 s in the same conditions, too long for 17 runs beside the ramp.
+
+These 17 runs and the sampling bench go one after another in a second ngspice process beside the ratio, array, noise, fine_settle and ramp runs. They take about 15 minutes at the 52 s above, while the ramp alone took 25 minutes on the same loaded machine and 9 to 12 minutes on a quiet one, so they add to the bench's processor time and not to its length. The bench never runs more than two ngspice processes at once, and when it stops early it ends the queue's running simulation.
 
 ## Runs on the model
 
