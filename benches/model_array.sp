@@ -2,8 +2,10 @@
 
 * The sources below are measurement terminals, each an AC ground unless it is the one driven.
 * Every bottom plate is held directly, because every group is driven in every trial. The fine
-* drivers stay in place, resting on vfm, and load only their own terminals. The open top
-* switches count in the top plates' capacitance to ground.
+* drivers stay in place, resting on vfm, and load only their own terminals. The coarse drivers
+* and term_switch stay in place as in the fine trials (share high, the terminations
+* three-stated and tied), so their junctions count in the shared node's capacitance. The open
+* top switches count in the top plates' capacitance to ground.
 .csparam frequency=1e6
 .param vfine=0.55
 .param vcm=0.8
@@ -13,6 +15,10 @@ vfp_terminal vfp 0 0.5625
 vfn_terminal vfn 0 0.5375
 vfm_terminal vfm 0 0.55
 vcm_terminal vcm 0 {vcm}
+vrefp_terminal vrefp 0 {vrefp}
+vrefn_terminal vrefn 0 {vrefn}
+vshare share 0 {vdd}
+xterm vdd 0 share cpt cnt hold term_switch
 
 * P array
 vtop_p top_p 0 dc {vcm} ac 0
@@ -30,6 +36,7 @@ vfp1 fp1 0 dc {vfine} ac 0
 vfpt fpt 0 dc {vfine} ac 0
 xdac_p top_p cp16 cp8 cp4 cp2 cp1 cpt fp16 fp8 fp4 fp2 fp1 fpt 0 cdac
 xfine_p vdd 0 vfp vfn vfm 0 0 0 0 0 0 0 fp16 fp8 fp4 fp2 fp1 fpt fine_driver
+xcoarse_p vdd 0 vrefp vrefn 0 0 0 0 0 0 0 hold cp16 cp8 cp4 cp2 cp1 cpt coarse_driver
 xtop_p vdd 0 0 top_p vcm top_switch
 
 * N array
@@ -48,6 +55,7 @@ vfn1 fn1 0 dc {vfine} ac 0
 vfnt fnt 0 dc {vfine} ac 0
 xdac_n top_n cn16 cn8 cn4 cn2 cn1 cnt fn16 fn8 fn4 fn2 fn1 fnt 0 cdac
 xfine_n vdd 0 vfp vfn vfm 0 0 0 0 0 0 0 fn16 fn8 fn4 fn2 fn1 fnt fine_driver
+xcoarse_n vdd 0 vrefp vrefn 0 0 0 0 0 0 vdd hold cn16 cn8 cn4 cn2 cn1 cnt coarse_driver
 xtop_n vdd 0 0 top_n vcm top_switch
 
 .control
@@ -73,8 +81,9 @@ end
 alter @vtop_p[acmag] = 0
 alter @vtop_n[acmag] = 0
 
-* The coarse terminations alone. What their sources give and the top plates do not take is
-* the capacitance to ground of the node that they share in the fine trials.
+* The coarse terminations together, so term_switch carries no current between them. What
+* their sources give and the top plates do not take is the capacitance to ground of the node
+* that they share in the fine trials.
 alter @vcpt[acmag] = 1
 alter @vcnt[acmag] = 1
 ac lin 1 $&frequency $&frequency

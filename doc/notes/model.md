@@ -28,7 +28,7 @@ In fine trial k the fine groups of both sides sit at vfm plus or minus half of (
 
 The attenuation is worked out from the same charges: the top-plate difference is solved again with the top-plate charges that an input 1 V higher would have left, and in the fine trials also with the shared node's charge that this input would have left at the last coarse trial. With both sides' arrays equal, the shared node moves only with the common mode, and the fine-trial attenuation equals the coarse-trial one. Only a mismatch between the two terminations separates them.
 
-The array deck holds every bottom plate directly, with the fine drivers in place, because no group floats any more. The terminations' bottom-plate capacitance comes from the extracted array only. The three-stated termination switch of the coarse driver is not in the deck yet, so bcpt and bcnt are lower than the node that the circuit shares, which makes the fine-trial attenuation slightly higher than it is. The deck is run once on the nominal header, for the agreement, and once under the mismatch sections with seed 1, which is the capacitor draw for the record. Each array must hold 64 units within 20% of 38 fF and each group must be within 3% of its number of units, otherwise the bench stops.
+The array deck holds every bottom plate directly, with the fine drivers, the coarse drivers and term_switch in place, because no group floats any more. It sets share high, so the terminations are three-stated and tied as in the fine trials, and drives both terminations at once, so term_switch carries no current between them and each source gives its own side's capacitance to ground (the array's bottom plate, the driver's three-stated output and half of the switch). The deck is run once on the nominal header, for the agreement, and once under the mismatch sections with seed 1, which is the capacitor draw for the record. Each array must hold 64 units within 20% of 38 fF and each group must be within 3% of its number of units, otherwise the bench stops.
 
 ## Comparator offset and its search
 
