@@ -473,7 +473,7 @@ proc model::run_models {runs} {
         model::write_parameters $params $parameters
         set log [file join $folder $name.log]
         lappend started $name $log [open [list | vvp -n $vvp +params=$params {*}$mode \
-                                              > $log 2>@1] r]
+                                              > $log 2>@1] w]
     }
     set failures {}
     foreach {name log channel} $started {
@@ -612,7 +612,7 @@ proc model::after_queue {queue queued header temperature standard_cells start} {
     foreach directory $queued {
         set name [file tail $directory]
         set message [expr {$directory in $stopped ? "ngspice stopped" : ""}]
-        set figures($name) [model::finish $name $directory $message]
+        set queued_figures($name) [model::finish $name $directory $message]
         if {$name eq "sampling"} {
             continue
         }
@@ -625,9 +625,9 @@ proc model::after_queue {queue queued header temperature standard_cells start} {
         }
     }
     lassign [model::offset_bounds $offset $offsets] offset_sigma offset_high offset_low
-    set fine_shift [model::figure $figures(sampling) fine_shift_lsb sampling]
-    set sampled_coarse_gain [model::figure $figures(sampling) attenuation sampling]
-    set sampled_fine_gain [model::figure $figures(sampling) fine_attenuation sampling]
+    set fine_shift [model::figure $queued_figures(sampling) fine_shift_lsb sampling]
+    set sampled_coarse_gain [model::figure $queued_figures(sampling) attenuation sampling]
+    set sampled_fine_gain [model::figure $queued_figures(sampling) fine_attenuation sampling]
 
     # Parameters shared by every model run. The model decides 1 when top_p - top_n is above
     # offset_v, and the offset bench's trip point is that same top-plate difference.

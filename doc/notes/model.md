@@ -106,3 +106,21 @@ The planted fault `tests/faults/ladder_fine_tap.patch` takes vfp from tap 14 of 
 | code_difference_lsb | 0 | 1 |
 
 The agreement row still holds with the fault, because the transistors and the model both carry the wrong ratio. The sndr row catches it, but the fault's sign-off entry reruns the ratio row, which takes seconds a corner, rather than the model bench, which takes about 15 minutes a corner.
+## Block runs of the parked circuit at tt
+
+The circuit that parks the fine arrays on vfm (branch circuit at ded0bef, not yet marked ready) was merged into a working copy of 6d0c1e0 without a commit, built with `make all`, and the model bench run once at tt: `signoff sim signoff/hingeref_sar.toml model --corner tt -j 1 --out build/sim-model-tt`. Its block runs gave the model's new parameters, from transistors (schematic cells with the extracted array):
+
+| Figure at tt | Value | Source |
+|---|---|---|
+| comparator offset, nominal, 16-trial search | -34.0 uV | comparator_offset |
+| comparator offset, seeds 1 to 16 | -500.1 to 790.0 uV, sigma 359.2 uV | comparator_offset |
+| offset 3-sigma bounds | 1043.5 and -1111.5 uV | the two above |
+| span_error_6 .. span_error_10 | -8.78e-3, -3.46e-3, -1.15e-3, 1.92e-4, 6.83e-4 | fine_settle |
+| residue_lsb | 0.0277 | fine_settle |
+| fine_shift_lsb | -0.0240 | sampling |
+| coarse and fine attenuation | 0.45646 and 0.45588 | sampling |
+| bcpt, bcnt (nominal array) | 71.9 and 72.2 fF | model_array |
+
+The step that the offset bound of 1111.5 uV leaves at a coarse boundary is 0.0020 LSB through the sampling bench's two attenuations (transistors). Through the model's own attenuations it is 0 to rounding, for the reason given under the rows above.
+
+The bench stopped after the ramp on a name clash in model.tcl (the queued runs' figures and the ratio's figures shared one variable), and a vvp pipe opened for reading with its output sent to a file. Both are mended. The model part was then run on the same folder's block and ramp results without simulating again (a replay that reads each run's log, 162 s, build/replay-tt.log). From the model, at tt: sndr_db 59.13 (lowest of four at ratio high and offset high), sfdr_db 73.56, dnl_lsb 0.343 at code 255, inl_lsb 0.258, code_difference_lsb 0, boundary_step_lsb 0.0000 (both attenuations 0.44918). top_difference_lsb is 1.05 LSB at trial 1 against the 0.1 LSB limit. Trials 3 to 10 agree within 0.04 LSB, trial 2 is 0.13 LSB off, and trial 1, with 0.119 V across the top plates, reads 0.737 mV lower on transistors than in the model, which points at a charge that the model does not carry at large top-plate swings (junction capacitance, or a top plate not settled at the first latch). The row is unmet at tt, and the other corners have not been run.
