@@ -108,7 +108,7 @@ The planted fault `tests/faults/ladder_fine_tap.patch` takes vfp from tap 14 of 
 The agreement row still holds with the fault, because the transistors and the model both carry the wrong ratio. The sndr row catches it, but the fault's sign-off entry reruns the ratio row, which takes seconds a corner, rather than the model bench, which takes about 15 minutes a corner.
 ## Block runs of the parked circuit at tt
 
-The circuit that parks the fine arrays on vfm (branch circuit at ded0bef, not yet marked ready) was merged into a working copy of 6d0c1e0 without a commit, built with `make all`, and the model bench run once at tt: `signoff sim signoff/hingeref_sar.toml model --corner tt -j 1 --out build/sim-model-tt`. Its block runs gave the model's new parameters, from transistors (schematic cells with the extracted array):
+The circuit that parks the fine arrays on vfm (branch circuit at ded0bef, not yet marked ready) was merged into a working copy of 30c8a97 without a commit, built with `make all`, and the model bench run once at tt: `signoff sim signoff/hingeref_sar.toml model --corner tt -j 1 --out build/sim-model-tt`. Its block runs gave the model's new parameters, from transistors (schematic cells with the extracted array):
 
 | Figure at tt | Value | Source |
 |---|---|---|
