@@ -28,6 +28,10 @@ rrefn vrefn_src vrefn 10
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
+* Starting guess for the operating point only. Without it the whole converter ran into NaN
+* in gmin and source stepping at ss_cold once the fine arrays rested on vfm.
+.nodeset v(vdd)={vdd} v(vrefp)={vrefp} v(vrefn)={vrefn} v(vinp)={vcmi} v(vinn)={vcmi}
+
 * Clock through 50 Ohm with 100 ps edges and a high phase of duty*tclk, and reset from
 * the tester
 vclk_src clk_src 0 pulse(0 {vdd} {tedge} 100p 100p {duty*tclk-100p} {tclk})

@@ -4,9 +4,9 @@ hingeref-sar sampling: track, sample, the coarse trials and the first fine trial
 
 .option method=gear reltol=1e-4
 
-* Frame timing. A short first sample takes vinn at the top of the range with the fine
-* arrays floating, so the top plates reach their full-scale excursion. The scored frame
-* then tracks for six cycles and samples at the rising edge of cycle 5.
+* Frame timing. A short first sample takes vinn at the top of the range, so the top plates
+* reach their full-scale excursion. The scored frame then tracks for six cycles and samples
+* at the rising edge of cycle 5.
 .param tclk=15.625n
 .param trise0=2n
 .param tfall0=20n
@@ -17,7 +17,7 @@ hingeref-sar sampling: track, sample, the coarse trials and the first fine trial
 
 * Input: steps during tracking, then sits 0.75 LSB below the fifth trial level (code 672),
 * so the coarse residue at the first fine trial is 31.25 LSB, the largest the fine array
-* meets when it reconnects
+* meets when it leaves vfm
 .param vcmi=0.6
 .param vd0=-0.8
 .param vd1={671.25*lsb-0.8}
@@ -44,7 +44,7 @@ rinn inn_src inn 50
 
 * Logic through kit buffers
 vsample_src sample_src 0 pwl(0 0 {trise0} 0 {trise0+tedge} {vdd} {tfall0} {vdd} {tfall0+tedge} 0
-+ {trise} 0 {trise+tedge} {vdd} {tfall} {vdd} {tfall+tedge} 0)
++ {trise} 0 {trise+tedge} {vdd} {tfall} {vdd} {tfall+tedge} 0 {tback} 0 {tback+tedge} {vdd})
 xbuf_sample sample sample_src vdd 0 sg13g2_buf_4
 
 .param ttrial2={tfall+tclk}
@@ -53,15 +53,16 @@ xbuf_sample sample sample_src vdd 0 sg13g2_buf_4
 .param ttrial5={tfall+4*tclk}
 .param ttrial6={tfall+5*tclk}
 .param ttrial7={tfall+6*tclk}
-.param tstop={tfall+7*tclk}
+.param tback={tfall+7*tclk}
+.param tstop={tback+tclk}
 
-* Fine arrays float from one cycle before each sampling edge until the first fine trial. In
-* the short first frame they reconnect once the top plates are back at vcm, as they would at
-* the end of a conversion, so the reference is as quiet as in a conversion when the scored
-* frame floats them again.
-ven_src en_src 0 pwl(0 {vdd} {tfall0-tclk} {vdd} {tfall0-tclk+tedge} 0 {trise+4n} 0 {trise+4n+tedge} {vdd}
-+ {tfall-tclk} {vdd} {tfall-tclk+tedge} 0 {ttrial6} 0 {ttrial6+tedge} {vdd})
+* Fine arrays rest on vfm through tracking and the coarse trials and go to their lines at the
+* first fine trial, where the coarse terminations are tied together (share). Both end with
+* the next tracking phase, as at the end of a conversion.
+ven_src en_src 0 pwl(0 0 {ttrial6} 0 {ttrial6+tedge} {vdd} {tback} {vdd} {tback+tedge} 0)
 xbuf_en fine_en en_src vdd 0 sg13g2_buf_4
+vshare_src share_src 0 pwl(0 0 {ttrial6} 0 {ttrial6+tedge} {vdd} {tback} {vdd} {tback+tedge} 0)
+xbuf_share share share_src vdd 0 sg13g2_buf_1
 
 * Trials of code 671: 768 and 704 and 672 are cleared, 640, 656 and 664 kept
 vd8_src d8_src 0 pwl(0 0 {ttrial2} 0 {ttrial2+tedge} {vdd} {ttrial3} {vdd} {ttrial3+tedge} 0)
@@ -99,15 +100,18 @@ xbuf_lon lon 0 vdd 0 sg13g2_buf_1
 xsample_p vdd 0 sample inp cp16 cp8 cp4 cp2 cp1 cpt bootstrap_switch
 xtop_p vdd 0 sample top_p vcm top_switch
 xdac_p top_p cp16 cp8 cp4 cp2 cp1 cpt fp16 fp8 fp4 fp2 fp1 fpt 0 cdac
-xcoarse_p vdd 0 vrefp vrefn sample hip d8p d4p d2p d1p lop cp16 cp8 cp4 cp2 cp1 cpt coarse_driver
-xfine_p vdd 0 vfp vfn f16p f8p lop lop lop lop fine_en fp16 fp8 fp4 fp2 fp1 fpt fine_driver
+xcoarse_p vdd 0 vrefp vrefn sample hip d8p d4p d2p d1p lop hold cp16 cp8 cp4 cp2 cp1 cpt coarse_driver
+xfine_p vdd 0 vfp vfn vfm f16p f8p lop lop lop lop fine_en fp16 fp8 fp4 fp2 fp1 fpt fine_driver
 
 * N side
 xsample_n vdd 0 sample inn cn16 cn8 cn4 cn2 cn1 cnt bootstrap_switch
 xtop_n vdd 0 sample top_n vcm top_switch
 xdac_n top_n cn16 cn8 cn4 cn2 cn1 cnt fn16 fn8 fn4 fn2 fn1 fnt 0 cdac
-xcoarse_n vdd 0 vrefp vrefn sample lon d8n d4n d2n d1n hin cn16 cn8 cn4 cn2 cn1 cnt coarse_driver
-xfine_n vdd 0 vfp vfn f16n f8n hin hin hin hin fine_en fn16 fn8 fn4 fn2 fn1 fnt fine_driver
+xcoarse_n vdd 0 vrefp vrefn sample lon d8n d4n d2n d1n hin hold cn16 cn8 cn4 cn2 cn1 cnt coarse_driver
+xfine_n vdd 0 vfp vfn vfm f16n f8n hin hin hin hin fine_en fn16 fn8 fn4 fn2 fn1 fnt fine_driver
+
+* Termination switch between the sides
+xterm vdd 0 share cpt cnt hold term_switch
 
 * Estimate: comparator input and top-plate wiring
 ctop_p top_p 0 150f
@@ -118,11 +122,14 @@ rbleed_p top_p vcm 1g
 rbleed_n top_n vcm 1g
 
 .csparam run_end={tstop}
+.csparam share_on={ttrial6}
+.csparam share_off={tback}
 .csparam excursion_start={tfall0}
 
 .control
-save v(vdd) v(vrefp) v(vrefn) v(vcm) v(vfp) v(vfn) v(sample) v(inp) v(inn) v(top_p) v(top_n)
-+ v(cp8) v(cn8) v(fp16) v(fn16)
+save v(vdd) v(vrefp) v(vrefn) v(vcm) v(vfp) v(vfn) v(vfm) v(sample) v(inp) v(inn) v(top_p) v(top_n)
++ v(cp8) v(cn8) v(fp16) v(fn16) v(cpt) v(cnt) v(hold) v(xterm.on) v(xterm.onb)
++ v(xcoarse_p.ngt) v(xcoarse_n.pgt) v(xfine_p.gm) v(xfine_p.gmb) v(xfine_p.nh16) v(xfine_p.ph16)
 + v(xtop_p.gate) v(xtop_n.gate)
 + v(xsample_p.gate) v(xsample_p.boot) v(xsample_p.bot) v(xsample_p.xg) v(xsample_p.mid)
 + v(xsample_n.gate) v(xsample_n.boot) v(xsample_n.bot) v(xsample_n.xg) v(xsample_n.mid)
@@ -158,6 +165,8 @@ meas tran t_non_n when ndrive_n=0.4 rise=1 td=$&t_sample_fall
 * First rising edge of sample, break-before-make
 meas tran t_boot_on_p when boot_gate_p=0.35 rise=1
 meas tran t_boot_on_n when boot_gate_n=0.35 rise=1
+meas tran t_boot_back_p when boot_gate_p=0.35 rise=1 td=$&share_off
+meas tran t_boot_back_n when boot_gate_n=0.35 rise=1 td=$&share_off
 meas tran t_poff_p when pdrive_p=0.4 fall=1
 meas tran t_noff_p when ndrive_p=0.4 fall=1
 meas tran t_poff_n when pdrive_n=0.4 fall=1
@@ -174,6 +183,42 @@ let boot_off_ps = (boot_off_last - t_sample_fall) / 1p
 let boot_after_top_ps = (boot_off_first - top_off) / 1p
 let drive_after_boot_ps = (drive_on_first - boot_off_last) / 1p
 let boot_after_drive_ps = (boot_on_first - drive_off_last) / 1p
+
+* Termination switch against the termination stages. At share the P stage (NMOS to vrefn) and
+* the N stage (PMOS to vrefp) turn off before the switch conducts on either device; at the end
+* the switch is off before hold lets the stages on again and before the input switches close.
+let term_off_p = v(xcoarse_p.ngt) - v(vrefn)
+let term_off_n = v(vrefp) - v(xcoarse_n.pgt)
+let switch_n = v(xterm.on) - v(cpt)
+let switch_p = v(cnt) - v(xterm.onb)
+meas tran t_term_off_p when term_off_p=0.35 fall=1 td=$&share_on
+meas tran t_term_off_n when term_off_n=0.4 fall=1 td=$&share_on
+meas tran t_switch_on_n when switch_n=0.35 rise=1 td=$&share_on
+meas tran t_switch_on_p when switch_p=0.4 rise=1 td=$&share_on
+meas tran t_switch_off_n when switch_n=0.35 fall=1 td=$&share_off
+meas tran t_switch_off_p when switch_p=0.4 fall=1 td=$&share_off
+meas tran t_hold_fall when v(hold)=0.6 fall=1 td=$&share_off
+let switch_after_term_ps = (min(t_switch_on_n, t_switch_on_p) - max(t_term_off_p, t_term_off_n)) / 1p
+let switch_off_last = max(t_switch_off_n, t_switch_off_p)
+let hold_after_switch_ps = (t_hold_fall - switch_off_last) / 1p
+let boot_after_switch_ps = (min(t_boot_back_p, t_boot_back_n) - switch_off_last) / 1p
+
+* Fine groups: the vfm gates (gm, gmb) against the line gates of group 16 on P (nh16, ph16),
+* which carries the line high at the first fine trial
+let vfm_n_on = v(xfine_p.gm) - v(vfm)
+let vfm_p_on = v(vfm) - v(xfine_p.gmb)
+let line_n_on = v(xfine_p.nh16) - v(vfp)
+let line_p_on = v(vfp) - v(xfine_p.ph16)
+meas tran t_vfm_off_n when vfm_n_on=0.35 fall=1 td=$&share_on
+meas tran t_vfm_off_p when vfm_p_on=0.4 fall=1 td=$&share_on
+meas tran t_line_on_n when line_n_on=0.35 rise=1 td=$&share_on
+meas tran t_line_on_p when line_p_on=0.4 rise=1 td=$&share_on
+meas tran t_line_off_n when line_n_on=0.35 fall=1 td=$&share_off
+meas tran t_line_off_p when line_p_on=0.4 fall=1 td=$&share_off
+meas tran t_vfm_on_n when vfm_n_on=0.35 rise=1 td=$&share_off
+meas tran t_vfm_on_p when vfm_p_on=0.4 rise=1 td=$&share_off
+let line_after_vfm_ps = (min(t_line_on_n, t_line_on_p) - max(t_vfm_off_n, t_vfm_off_p)) / 1p
+let vfm_after_line_ps = (min(t_vfm_on_n, t_vfm_on_p) - max(t_line_off_n, t_line_off_p)) / 1p
 
 * Sampled input, then the top plates at the seven latch instants and settled at the
 * end of trials 5 and 6
@@ -220,23 +265,26 @@ meas tran span5 find vspan at=tl5
 meas tran span_settled find vspan at=before7
 meas tran fine_span_settled find vfine at=before7
 
-* Attenuation of the coarse trials (fine arrays floating) from the group-8 step, and of the
-* fine trials from the fine group-8 step of trial 7, both between settled levels, so they
-* hold at every capacitor corner
+* Attenuation of the coarse trials from the group-8 step, and of the fine trials from the fine
+* group-8 step of trial 7, both between settled levels, so they hold at every capacitor corner.
+* With every fine group on vfm or a line the top plates carry the same capacitance in both.
 let attenuation = 4 * ((topp2 - topp1) - (topn2 - topn1)) / ((cp8_2 - cp8_1) - (cn8_2 - cn8_1))
 let fine_attenuation = 2 * (vtop_settled7 - vtop_before7) / fine_span_settled
+let attenuation_ratio = fine_attenuation / attenuation
+let attenuation_mismatch_pct = 100 * abs(attenuation_ratio - 1)
 
 * Trial levels of codes 512, 768, 640, 704 and 672 from the full reference as it arrives on
-* chip, and of codes 656 and 664 from the settled references, so that the fine trials also
-* carry any error of the scaled reference
+* chip, and of codes 656 and 664 from the settled references. A fine code f counts f - 16 fine
+* steps from vfm, and the shared terminations add half a coarse unit, so the fine trials also
+* carry any error of the scaled reference.
 let dac1 = span1 * (16/16 - 1)
 let dac2 = span2 * (24/16 - 1)
 let dac3 = span3 * (20/16 - 1)
 let dac4 = span4 * (22/16 - 1)
 let dac5 = span5 * (21/16 - 1)
 let dac5_settled = span_settled * (21/16 - 1)
-let dac6 = span_settled * (20/16 - 1) + 16 * fine_span_settled / 16
-let dac7 = span_settled * (20/16 - 1) + 24 * fine_span_settled / 16
+let dac6 = span_settled * (20/16 - 1) + span_settled / 32 + (16 - 16) * fine_span_settled / 16
+let dac7 = span_settled * (20/16 - 1) + span_settled / 32 + (24 - 16) * fine_span_settled / 16
 let trial1_error_lsb = (vtop1 / attenuation - (dac1 - vin_sampled)) / lsb
 let trial2_error_lsb = (vtop2 / attenuation - (dac2 - vin_sampled)) / lsb
 let trial3_error_lsb = (vtop3 / attenuation - (dac3 - vin_sampled)) / lsb
@@ -249,16 +297,31 @@ let coarse_error_lsb = max(coarse_error_lsb, abs(trial5_error_lsb))
 let top_error_lsb = max(coarse_error_lsb, max(abs(trial6_error_lsb), abs(trial7_error_lsb)))
 let trial5_residue_lsb = -vtop5 / attenuation / lsb
 
-* Offset that floating adds to the fine trials against the coarse ones: the settled level
+* Shift of the fine trials against the coarse ones that the circuit leaves: the settled level
 * error at the end of trial 6 less that at the end of trial 5. It shows up as a code error
 * next to every 32nd code.
 let coarse_settled_lsb = (vtop_before6 / attenuation - (dac5_settled - vin_sampled)) / lsb
 let fine_settled_lsb = (vtop_before7 / fine_attenuation - (dac6 - vin_sampled)) / lsb
-let float_offset_lsb = fine_settled_lsb - coarse_settled_lsb
+let fine_shift_lsb = fine_settled_lsb - coarse_settled_lsb
 
-* Reconnect recovery of the largest fine group at the first fine trial, where it leaves its
-* floating level for vfp (P) or vfn (N). The time constant is taken between half and half/e
-* of the peak deviation from that tap.
+* Recovery of the largest fine group: on vfm after the coarse group-8 step of trial 2, and on
+* its line at the first fine trial, where it leaves vfm for vfp (P) or vfn (N). Each time
+* constant is taken between half and half/e of the peak deviation from the line it sits on.
+let park_dev_p = abs(v(fp16) - v(vfm))
+let park_dev_n = abs(v(fn16) - v(vfm))
+let tp0 = t_sample_fall + tclk
+let tp1 = tp0 + 4n
+meas tran park_peak_p max park_dev_p from=tp0 to=tp1
+meas tran t_park_peak_p max_at park_dev_p from=tp0 to=tp1
+meas tran t_park_half_p when park_dev_p=park_peak_p/2 fall=1 td=$&t_park_peak_p
+meas tran t_park_tau_p when park_dev_p=park_peak_p/5.4366 fall=1 td=$&t_park_peak_p
+meas tran park_peak_n max park_dev_n from=tp0 to=tp1
+meas tran t_park_peak_n max_at park_dev_n from=tp0 to=tp1
+meas tran t_park_half_n when park_dev_n=park_peak_n/2 fall=1 td=$&t_park_peak_n
+meas tran t_park_tau_n when park_dev_n=park_peak_n/5.4366 fall=1 td=$&t_park_peak_n
+let park_tau_ps = max(t_park_tau_p - t_park_half_p, t_park_tau_n - t_park_half_n) / 1p
+let park_kick_mv = max(park_peak_p, park_peak_n) / 1m
+
 let fine_dev_p = abs(v(fp16) - v(vfp))
 let fine_dev_n = abs(v(fn16) - v(vfn))
 let tk1 = te6 + 4n
@@ -270,11 +333,16 @@ meas tran fine_peak_n max fine_dev_n from=te6 to=tk1
 meas tran t_fine_peak_n max_at fine_dev_n from=te6 to=tk1
 meas tran t_fine_half_n when fine_dev_n=fine_peak_n/2 fall=1 td=$&t_fine_peak_n
 meas tran t_fine_tau_n when fine_dev_n=fine_peak_n/5.4366 fall=1 td=$&t_fine_peak_n
-let fine_tau_ps = max(t_fine_tau_p - t_fine_half_p, t_fine_tau_n - t_fine_half_n) / 1p
+let line_tau_ps = max(t_fine_tau_p - t_fine_half_p, t_fine_tau_n - t_fine_half_n) / 1p
+let fine_tau_ps = max(park_tau_ps, line_tau_ps)
 let fine_kick_mv = max(fine_peak_p, fine_peak_n) / 1m
 
-* Top-plate excursion with the fine arrays floating, from the full-scale first sample on,
-* and the range of the floating fine bottom plates
+* Termination plates at the second fine latch instant: what is left of their difference
+let share_left_mv = abs(v(cpt) - v(cnt))
+meas tran share_left_at7 find share_left_mv at=tl7
+let share_residue_mv = share_left_at7 / 1m
+
+* Top-plate excursion from the full-scale first sample on, and the range of the fine bottom plates
 meas tran top_p_high max v(top_p) from=$&excursion_start to=$&run_end
 meas tran top_n_high max v(top_n) from=$&excursion_start to=$&run_end
 meas tran top_p_low min v(top_p) from=$&excursion_start to=$&run_end
@@ -316,8 +384,15 @@ print boot_off_ps
 print boot_after_top_ps
 print drive_after_boot_ps
 print boot_after_drive_ps
+print switch_after_term_ps
+print hold_after_switch_ps
+print boot_after_switch_ps
+print line_after_vfm_ps
+print vfm_after_line_ps
 print attenuation
 print fine_attenuation
+print attenuation_ratio
+print attenuation_mismatch_pct
 print trial1_error_lsb
 print trial2_error_lsb
 print trial3_error_lsb
@@ -328,9 +403,13 @@ print trial7_error_lsb
 print coarse_error_lsb
 print top_error_lsb
 print trial5_residue_lsb
-print float_offset_lsb
+print fine_shift_lsb
+print park_kick_mv
+print park_tau_ps
 print fine_kick_mv
+print line_tau_ps
 print fine_tau_ps
+print share_residue_mv
 print top_high_v
 print top_low_v
 print top_headroom_mv

@@ -15,12 +15,13 @@ C {devices/ipin.sym} -400 -190 0 0 {name=p8 lab=d4}
 C {devices/ipin.sym} -400 -160 0 0 {name=p9 lab=d2}
 C {devices/ipin.sym} -400 -130 0 0 {name=p10 lab=d1}
 C {devices/ipin.sym} -400 -100 0 0 {name=p11 lab=dt}
-C {devices/opin.sym} -400 -70 0 0 {name=p12 lab=c16}
-C {devices/opin.sym} -400 -40 0 0 {name=p13 lab=c8}
-C {devices/opin.sym} -400 -10 0 0 {name=p14 lab=c4}
-C {devices/opin.sym} -400 20 0 0 {name=p15 lab=c2}
-C {devices/opin.sym} -400 50 0 0 {name=p16 lab=c1}
-C {devices/opin.sym} -400 80 0 0 {name=p17 lab=ct}
+C {devices/ipin.sym} -400 -70 0 0 {name=p12 lab=share}
+C {devices/opin.sym} -400 -40 0 0 {name=p13 lab=c16}
+C {devices/opin.sym} -400 -10 0 0 {name=p14 lab=c8}
+C {devices/opin.sym} -400 20 0 0 {name=p15 lab=c4}
+C {devices/opin.sym} -400 50 0 0 {name=p16 lab=c2}
+C {devices/opin.sym} -400 80 0 0 {name=p17 lab=c1}
+C {devices/opin.sym} -400 110 0 0 {name=p18 lab=ct}
 T {Enable, late on and early off} 0 -620 0 0 0.3 0.3 {}
 T {en = NOR(sample, sdl), where sdl is sample with a delayed falling edge} 0 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MPD1 l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -360,7 +361,7 @@ C {devices/lab_pin.sym} 3020 530 0 0 {name=l257 lab=pgt}
 C {devices/lab_pin.sym} 3020 500 0 0 {name=l258 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 500 0 0 {name=MPBPt l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 470 0 0 {name=l259 lab=vdd}
-C {devices/lab_pin.sym} 3180 500 0 0 {name=l260 lab=en}
+C {devices/lab_pin.sym} 3180 500 0 0 {name=l260 lab=ent}
 C {devices/lab_pin.sym} 3220 530 0 0 {name=l261 lab=pgt}
 C {devices/lab_pin.sym} 3220 500 0 0 {name=l262 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 660 0 0 {name=MNAPt l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -370,7 +371,7 @@ C {devices/lab_pin.sym} 3020 690 0 0 {name=l265 lab=nPt}
 C {devices/lab_pin.sym} 3020 660 0 0 {name=l266 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 820 0 0 {name=MNBPt l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 790 0 0 {name=l267 lab=nPt}
-C {devices/lab_pin.sym} 2980 820 0 0 {name=l268 lab=en}
+C {devices/lab_pin.sym} 2980 820 0 0 {name=l268 lab=ent}
 C {devices/lab_pin.sym} 3020 850 0 0 {name=l269 lab=vss}
 C {devices/lab_pin.sym} 3020 820 0 0 {name=l270 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1000 0 0 {name=MPANt l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -380,7 +381,7 @@ C {devices/lab_pin.sym} 3020 1030 0 0 {name=l273 lab=pNt}
 C {devices/lab_pin.sym} 3020 1000 0 0 {name=l274 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1160 0 0 {name=MPBNt l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1130 0 0 {name=l275 lab=pNt}
-C {devices/lab_pin.sym} 2980 1160 0 0 {name=l276 lab=enb}
+C {devices/lab_pin.sym} 2980 1160 0 0 {name=l276 lab=entb}
 C {devices/lab_pin.sym} 3020 1190 0 0 {name=l277 lab=ngt}
 C {devices/lab_pin.sym} 3020 1160 0 0 {name=l278 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1320 0 0 {name=MNANt l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -390,7 +391,7 @@ C {devices/lab_pin.sym} 3020 1350 0 0 {name=l281 lab=vss}
 C {devices/lab_pin.sym} 3020 1320 0 0 {name=l282 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1320 0 0 {name=MNBNt l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1290 0 0 {name=l283 lab=ngt}
-C {devices/lab_pin.sym} 3180 1320 0 0 {name=l284 lab=enb}
+C {devices/lab_pin.sym} 3180 1320 0 0 {name=l284 lab=entb}
 C {devices/lab_pin.sym} 3220 1350 0 0 {name=l285 lab=vss}
 C {devices/lab_pin.sym} 3220 1320 0 0 {name=l286 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1500 0 0 {name=MOPt l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -406,3 +407,36 @@ C {devices/lab_pin.sym} 3020 1700 0 0 {name=l294 lab=vss}
 C {devices/capa.sym} 3000 1950 0 0 {name=Cwt m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 3000 1920 0 0 {name=l295 lab=ct}
 C {devices/lab_pin.sym} 3000 1980 0 0 {name=l296 lab=vss}
+T {Termination enable: off while share is high, so the terminations of both sides can be tied together} 2400 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -500 0 0 {name=MPTEA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -530 0 0 {name=l297 lab=ent_mid}
+C {devices/lab_pin.sym} 3180 -500 0 0 {name=l298 lab=enb}
+C {devices/lab_pin.sym} 3220 -470 0 0 {name=l299 lab=vdd}
+C {devices/lab_pin.sym} 3220 -500 0 0 {name=l300 lab=vdd}
+T {ent = NOR(enb, share), drives one NAND input and the entb inverter} 3270 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -500 0 0 {name=MPTEB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -530 0 0 {name=l301 lab=ent}
+C {devices/lab_pin.sym} 3380 -500 0 0 {name=l302 lab=share}
+C {devices/lab_pin.sym} 3420 -470 0 0 {name=l303 lab=ent_mid}
+C {devices/lab_pin.sym} 3420 -500 0 0 {name=l304 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -340 0 0 {name=MNTEA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -370 0 0 {name=l305 lab=ent}
+C {devices/lab_pin.sym} 3180 -340 0 0 {name=l306 lab=enb}
+C {devices/lab_pin.sym} 3220 -310 0 0 {name=l307 lab=vss}
+C {devices/lab_pin.sym} 3220 -340 0 0 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -340 0 0 {name=MNTEB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -370 0 0 {name=l309 lab=ent}
+C {devices/lab_pin.sym} 3380 -340 0 0 {name=l310 lab=share}
+C {devices/lab_pin.sym} 3420 -310 0 0 {name=l311 lab=vss}
+C {devices/lab_pin.sym} 3420 -340 0 0 {name=l312 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -500 0 0 {name=MPTE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -530 0 0 {name=l313 lab=entb}
+C {devices/lab_pin.sym} 3580 -500 0 0 {name=l314 lab=ent}
+C {devices/lab_pin.sym} 3620 -470 0 0 {name=l315 lab=vdd}
+C {devices/lab_pin.sym} 3620 -500 0 0 {name=l316 lab=vdd}
+T {drives one NOR input} 3670 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -340 0 0 {name=MNTE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -370 0 0 {name=l317 lab=entb}
+C {devices/lab_pin.sym} 3580 -340 0 0 {name=l318 lab=ent}
+C {devices/lab_pin.sym} 3620 -310 0 0 {name=l319 lab=vss}
+C {devices/lab_pin.sym} 3620 -340 0 0 {name=l320 lab=vss}

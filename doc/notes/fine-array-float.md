@@ -1,5 +1,7 @@
 # Floating fine array
 
+This scheme has been replaced: the fine arrays now rest on vfm through the coarse trials (`fine-array-park.md`), because floating gave the coarse and fine trials different attenuations. The note is kept for the record of the floating design.
+
 The fine bottom plates float through the coarse trials. With the arrays connected, every coarse step pushed about 1.2 pF times the top-plate step into vfn (P array) and vfp (N array), and part of that kick recovered only at the pace of the reference buffers, so the span was still 0.13 to 0.33 LSB off at the latch instant (see `fine-reference-kick.md`). A floating plate holds its charge, so a coarse step only carries it along with the top plate and the reference sees nothing. The reference sees the fine arrays again only when they reconnect at the first fine trial, and by then the top plates are within about one coarse unit of their sampled level.
 
 ## Operation
