@@ -33,25 +33,47 @@ In every fine trial the two sides together hold 32 units on vfp and 32 on vfn, w
 
 ## Results
 
-From `signoff sim signoff/hingeref_sar.toml sampling --corner tt,ss_cold -j 2 --out build/sim-sampling-2`, extracted array.
+From `signoff sim signoff/hingeref_sar.toml sampling --corner tt,ss_cold -j 2 --out build/sim-sampling-2` and `signoff sim signoff/hingeref_sar.toml sampling ratio --corner ss_hot,ff_hot -j 1 --out build/sim-samp-hot`, extracted array.
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| attenuation, coarse trials | 0.4565 | 0.4599 |
-| attenuation, fine trials | 0.4559 | 0.4593 |
-| attenuation_mismatch_pct (row, at most 1) | 0.128 | 0.126 |
-| fine_shift_lsb | -0.024 | -0.023 |
-| trial errors, trials 1 to 7 (LSB) | -0.034 to -0.069 | -0.036 to -0.075 |
-| park_tau_ps, group 16 back on vfm after the group-8 step | 185 | 395 |
-| line_tau_ps, group 16 on its line at the first fine trial | 81 | 303 |
-| switch_after_term_ps, switch on after both terminations off | 802 | 880 |
-| hold_after_switch_ps, terminations free after the switch is off | 456 | 601 |
-| boot_after_switch_ps, input switches on after the switch is off | 1061 | 1307 |
-| line_after_vfm_ps, line gates on after the vfm gates are off | 269 | 406 |
-| vfm_after_line_ps, vfm gates on after the line gates are off | 263 | 357 |
-| share_residue_mv, cpt against cnt at the second fine latch | 0.00004 | 0.0003 |
-| top_high_v at full scale | 0.986 | 1.015 |
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| attenuation, coarse trials | 0.4565 | 0.4599 | 0.4599 | 0.4524 |
+| attenuation, fine trials | 0.4559 | 0.4593 | 0.4603 | 0.4514 |
+| attenuation_mismatch_pct (row, at most 1) | 0.128 | 0.126 | 0.093 | 0.215 |
+| top_error_lsb, largest trial error (row, at most 0.25) | 0.069 | 0.075 | 0.047 | 0.078 |
+| fine_shift_lsb | -0.024 | -0.023 | +0.011 | -0.038 |
+| fine_tau_ps (row, at most 500) | 185 | 395 | 352 | 243 |
+| park_tau_ps, group 16 back on vfm after the group-8 step | 185 | 395 | 352 | 157 |
+| line_tau_ps, group 16 on its line at the first fine trial | 81 | 303 | 208 | 243 |
+| switch_after_term_ps, switch on after both terminations off | 802 | 880 | 1202 | 747 |
+| hold_after_switch_ps, terminations free after the switch is off | 456 | 601 | 702 | 382 |
+| boot_after_switch_ps, input switches on after the switch is off | 1061 | 1307 | 1664 | 934 |
+| line_after_vfm_ps, line gates on after the vfm gates are off | 269 | 406 | 417 | 212 |
+| vfm_after_line_ps, vfm gates on after the line gates are off | 263 | 357 | 435 | 227 |
+| top_high_v at full scale | 0.986 | 1.015 | 1.009 | 1.001 |
+
+The ratio row reads 0.0023% at ss_hot and 0.0042% at ff_hot in the same run, as before the change.
+
+The fine_settle bench now runs two frames with the conversion's timing on the real bias, reference and drivers: five coarse trials with the arrays on vfm and five fine trials with the terminations shared, once clearing every bit and once keeping every bit. The row figure is the largest relative span error at a fine latch instant times the largest weight of that trial. From `signoff sim signoff/hingeref_sar.toml fine_settle --corner tt --out build/sim-fs-tt2` and `--corner ss_cold,ss_hot,ff_hot -j 1 --out build/sim-fs-3`, extracted array:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| residue_lsb (row, at most 0.1) | 0.028 | 0.057 | 0.071 | 0.016 |
+| span_error_6 (weight 0) | -0.0088 | -0.0134 | -0.0145 | -0.0065 |
+| span_error_7 (weight 8) | -0.0035 | -0.0072 | -0.0088 | -0.0014 |
+| span_error_8 (weight 12) | -0.0011 | -0.0034 | -0.0033 | -0.0001 |
+| span_error_9 (weight 14) | +0.0002 | -0.0010 | -0.0009 | +0.0008 |
+| span_error_10 (weight 15) | +0.0007 | +0.0001 | +0.0002 | +0.0011 |
+| span_residue_lsb, 16 times the largest span error | 0.144 | 0.218 | 0.236 | 0.109 |
+
+The span dips most at the first fine trial, where all 64 units leave vfm, but there it has no weight. The row is met at every corner, where the floating design missed it at both slow corners (0.112 and 0.151 LSB). The trial 7 error sets the figure at every corner except ff_hot, where trial 10 does.
 
 The first cut of the vfm enable took `lined` through two minimum-length inverters, and the vfm gates came on only 15 ps after the line gates of group 16 were off at tt. The two inverters are now long-channel, which gives 263 ps.
 
 With the fine array on vfm the top plates no longer swing with a floating array, so the full-scale excursion is smaller than with floating: 1.015 V at ss_cold against 1.077 V before.
+
+## Whole converter
+
+With the fine arrays on vfm, the whole converter at ss_cold stopped in its operating point (NaN in gmin and source stepping), although every block converged alone and tt converged. Each of the new cells, taken back to its old version one at a time, still failed, and all three together converged, so no single cell was at fault. A `.nodeset` of the supply, the reference lines and the inputs in `benches/converter_harness.inc` gives the first Newton pass a starting point, and the operating point then converges. It is only a starting guess, because those nodes are driven through their source resistance.
+
+The ramp bench converts all six inputs exactly (129, 257, 341, 513, 682 and 769) at tt and ss_hot (`signoff sim signoff/hingeref_sar.toml ramp --corner tt,ss_cold -j 2 --out build/sim-ramp-1`, before the `.nodeset`, and `--corner ss_hot --out build/sim-ramp-sh`), with a reference gain error of -0.081% at ss_hot. The tt run started as the cycle-15 fix of sar_logic was built, so it may have run either version of the logic. At ss_cold, with the `.nodeset`, the run passed its operating point but was stopped by the bench's 40 minute limit (`--out build/sim-ramp-sc`), so the ramp at ss_cold is not confirmed yet.
