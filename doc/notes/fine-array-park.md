@@ -76,4 +76,4 @@ With the fine array on vfm the top plates no longer swing with a floating array,
 
 With the fine arrays on vfm, the whole converter at ss_cold stopped in its operating point (NaN in gmin and source stepping), although every block converged alone and tt converged. Each of the new cells, taken back to its old version one at a time, still failed, and all three together converged, so no single cell was at fault. A `.nodeset` of the supply, the reference lines and the inputs in `benches/converter_harness.inc` gives the first Newton pass a starting point, and the operating point then converges. It is only a starting guess, because those nodes are driven through their source resistance.
 
-The ramp bench converts all six inputs exactly (129, 257, 341, 513, 682 and 769) at tt and ss_hot (`signoff sim signoff/hingeref_sar.toml ramp --corner tt,ss_cold -j 2 --out build/sim-ramp-1`, before the `.nodeset`, and `--corner ss_hot --out build/sim-ramp-sh`), with a reference gain error of -0.081% at ss_hot. The tt run started as the cycle-15 fix of sar_logic was built, so it may have run either version of the logic. At ss_cold, with the `.nodeset`, the run passed its operating point but was stopped by the bench's 40 minute limit (`--out build/sim-ramp-sc`), so the ramp at ss_cold is not confirmed yet.
+The ramp bench converts all six inputs exactly (129, 257, 341, 513, 682 and 769) at tt, ss_hot and ff_hot (`signoff sim signoff/hingeref_sar.toml ramp --corner tt,ss_cold -j 2 --out build/sim-ramp-1`, before the `.nodeset`, then `--corner ss_hot --out build/sim-ramp-sh` and `--corner ff_hot --out build/sim-ramp-ff`), with a reference gain error of -0.081% at ss_hot. The planted fault `ladder_fine_tap` still applies and takes the ratio row to 50.0% at tt on a patched copy (`--samples 0`). The tt run started as the cycle-15 fix of sar_logic was built, so it may have run either version of the logic. At ss_cold, with the `.nodeset`, the run passed its operating point but was stopped by the bench's 40 minute limit (`--out build/sim-ramp-sc`), so the ramp at ss_cold is not confirmed yet, nor are test_frame and the power bench, which were not run on this circuit.
