@@ -74,17 +74,19 @@ A frame is 16 cycles of clk, counted from the first cycle after reset.
      - What happens
    * - 15, 0 to 4
      - The bootstrapped switches track the input on the coarse bottom plates, the top plates
-       sit at vcm (0.8 V) and the first preamplifier's offset is stored. The fine arrays float
-       from cycle 4 on.
+       sit at vcm (0.8 V) and the first preamplifier's offset is stored. Every fine group of
+       both sides rests on vfm, the midpoint of the scaled reference.
    * - 5
      - At the rising edge the top switches open, which takes the sample, and the bootstrapped
        switches open 189 ps later at tt and 273 ps later at ss_hot (``sampling``, E, CI run of
        30b5949). The MSB trial starts.
    * - 5 to 9
-     - Coarse trials, MSB first, against vrefp and vrefn. Each trial is set at a rising edge
-       and decided by the latch at the falling edge.
+     - Coarse trials, MSB first, against vrefp and vrefn, with the fine groups still on vfm.
+       Each trial is set at a rising edge and decided by the latch at the falling edge.
    * - 10 to 14
-     - Fine trials against vfp and vfn. The fine arrays are driven again from cycle 10.
+     - Fine trials against vfp and vfn. The coarse terminations of P and N are three-stated
+       and tied together, which adds the half coarse unit that the fine code's range around
+       vfm needs.
    * - 15
      - code is registered and valid is high. The next frame tracks.
 

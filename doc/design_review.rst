@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before design work started, and the first cut on transistors once
-more, by reviewers who had no part in it and worked concrete cases through it. The table keeps
+The plan was reviewed twice before design work started, the first cut on transistors once more,
+and the landed design with its model, test mode and drawn array a fourth time, by reviewers who had no part in it and worked concrete cases through it. The table keeps
 each fault that held, what it would have cost, what we changed and which run now covers it.
 Figures named here come from the runs listed in the README (schematic, with the capacitor array
 extracted once it was drawn).
@@ -23,7 +23,8 @@ extracted once it was drawn).
      - blocking
      - About 2 pF across vfp/vfn in ``ref_decap``, fine transmission gates sized for a
        bottom-plate time constant under 0.5 ns at ss_cold, and a 0.1 LSB residue budget.
-     - ``fine_settle`` bench and its own row (not met yet, see ``signoff/pending``);
+     - ``fine_settle`` bench and its own row (met at every corner since the fine arrays rest
+       on vfm, D1 and D5);
        ``sampling.fine_tau_ps``; the ramp points above codes 256 and 768.
    * - R2
      - 0.15% systematic ratio error and 0.2% sigma leave all 16 mismatch samples inside ±0.5%
@@ -124,7 +125,8 @@ extracted once it was drawn).
      - The sampling bench stood an ideal reference in for the buffers, so the fine-reference
        residue of 0.13 to 0.33 LSB after a coarse kick never showed in a conversion.
      - serious
-     - The fine arrays float through the coarse trials, so no coarse step kicks the fine taps,
+     - (Superseded by D1, where the fine arrays rest on vfm instead.) The fine arrays float
+       through the coarse trials, so no coarse step kicks the fine taps,
        and dummies on the taps take back the channel charge that the gates leave there at the
        float. The sampling and fine_settle benches use the real bias and reference. The first
        fine trial's own step still leaves 0.11 and 0.15 LSB at ss_cold and ss_hot (three
@@ -158,3 +160,68 @@ extracted once it was drawn).
        both corners with that clock.
      - ``trial_timing`` and the ramp with a 45% high phase at ss_hot and ss_cold, recorded in
        ``runs/crossings/results.txt``.
+   * - D1
+     - The fine arrays floated through the coarse trials, so the comparator saw the input
+       through an attenuation of 0.648 in the coarse trials and 0.456 in the fine ones. A
+       comparator offset then moved the two kinds of decision by different amounts, a step of
+       0.65 Vos at every 32nd code, and the model ran with the nominal offset and could not
+       show it.
+     - serious
+     - Outside the fine trials every fine group rests on vfm (ladder_fine's tap 12), where the
+       kicks of the two sides cancel, and in the fine trials the coarse terminations are tied
+       together by ``term_switch``, which adds the half coarse unit that the fine range around
+       vfm needs (``doc/notes/fine-array-park.md``). The model takes the offset at its 3-sigma
+       bound from 16 sampled offset runs of the same corner.
+     - Rows ``attenuation_match`` (``sampling``), ``boundary_step`` and the stretch row
+       ``dnl`` (``model``).
+   * - D2
+     - The sampling bench read every trial about half an LSB low while the ramp converted
+       exactly.
+     - serious until run down
+     - The half LSB came with the floating fine arrays and is gone with the park. On the new
+       circuit the deck separates a gain error of about -0.016%, an offset near -0.02 LSB and
+       0.019 LSB of memory from the full-scale frame ahead (``doc/notes/sampling-trial-error.md``).
+       Why the floating arrays gave half an LSB was not run down further.
+     - Row ``sampling_trial_error`` (at most 0.25 LSB).
+   * - D3
+     - The six ramp inputs sit 0.17 to 0.5 LSB from a code edge, so the code agreement row
+       cannot see a model error under about half an LSB.
+     - serious
+     - A continuous comparison: the top-plate difference at each latch instant of one
+       transistor conversion against the model's, referred to the input.
+     - Row ``top_agreement`` (at most 0.1 LSB), not met yet (``signoff/pending``).
+   * - D4
+     - The comparator's residual offset passed its 16 draws with little margin (largest 714 uV
+       against 800 uV).
+     - moderate
+     - The residual offset was split into its sources: the second preamplifier over the first
+       stage's gain and the latch's own offset, about equal. Larger latch cross-coupled pairs, a
+       wider second preamplifier with its gate-drain overlap neutralized, and one tail unit less
+       to keep the current (``doc/notes/comparator-residual-offset.md``).
+     - Row ``comparator_offset``: -331 to 447 uV on the 16 draws, sigma 201 uV
+       (``runs/attempts/comparator_offset-6.md``).
+   * - D5
+     - The fine_settle figure scored the span at an instant at which it does not reach the
+       comparator, and the model added it to every coarse trial with one sign.
+     - moderate
+     - The figure is the differential error that the span leaves at each fine latch instant
+       with that trial's largest code weight (0, 8, 12, 14, 15), and the model applies the
+       signed span error of each fine trial through its charges.
+     - Row ``fine_settle``, now met at every corner.
+   * - D6
+     - The test mode's readout is biased near the limit by the comparator's noise and by the
+       span's settling between reset and null.
+     - moderate
+     - Comes with the start-up trim loop.
+     - Not built yet.
+   * - D7
+     - Power had 2% margin at tt and the start-up path draws 72.5 uA for good.
+     - moderate
+     - Comes with the power work.
+     - Not built yet; the ``power`` row still holds at tt.
+   * - D8
+     - The lock's array_ratio row could not say that the array has no supply, so signoff could
+       not judge it.
+     - minor
+     - The locked row now carries that reason; the ``make array-check`` stand-in is gone.
+     - ``signoff run signoff/cdac.toml``.

@@ -2,7 +2,7 @@
 
 hingeref-sar is a 10-bit, 4 MS/s fully differential SAR ADC for the I/Q baseband of a sub-GHz receiver, built on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 85 C). The bench supplies the reference (vrefp = 1.0 V, vrefn = 0.2 V), so the full scale is ±0.8 V differential and one LSB is 1.5625 mV. A 64 MHz clock gives 16 cycles a conversion.
 
-The DAC uses the scaled-reference technique. Each side has a coarse array of 32 cap_cmim units that samples the input on its bottom plates and resolves the upper five bits against the full reference, and a fine array of 32 identical units on the same top plate that resolves the lower five bits against a reference scaled by exactly 1/32. The fine reference is made by two folded-cascode Miller buffers, biased from an rppd replica of the ladders, that copy a 0.3 V span of one rppd ladder onto a second ladder, whose taps 11 and 13 give vfn and vfp. Buffer offset therefore scales the span instead of setting the fine step. The fine arrays float through the five coarse trials, so a coarse step never kicks the fine taps. Both arrays of a side are one drawn cell (`cdac`), and every bench that holds it simulates its extraction. A real-number SystemVerilog model of the converter, driven by the product's own `sar_logic`, takes its parameters from block runs at each corner and gives the SNDR, SFDR and linearity that no transistor run can show in CI time. A production test mode measures the reference ratio with no precision source. The user's view, with the frame timing and the test mode, is in the [datasheet](doc/datasheet.rst).
+The DAC uses the scaled-reference technique. Each side has a coarse array of 32 cap_cmim units that samples the input on its bottom plates and resolves the upper five bits against the full reference, and a fine array of 32 identical units on the same top plate that resolves the lower five bits against a reference scaled by exactly 1/32. The fine reference is made by two folded-cascode Miller buffers, biased from an rppd replica of the ladders, that copy a 0.3 V span of one rppd ladder onto a second ladder, whose taps 11 and 13 give vfn and vfp. Buffer offset therefore scales the span instead of setting the fine step. Outside the fine trials the fine arrays of both sides rest on vfm, the midpoint of the scaled reference, where the kicks of the two sides cancel, so no coarse step reaches vfp or vfn and the top plates carry the same capacitance in every trial. A comparator offset is then a plain offset rather than a step at every 32nd code. In the fine trials the two coarse terminations are tied together by `term_switch`, which adds the half coarse unit that the fine code's range around vfm needs. Both arrays of a side are one drawn cell (`cdac`), and every bench that holds it simulates its extraction. A real-number SystemVerilog model of the converter, driven by the product's own `sar_logic`, takes its parameters from block runs at each corner and gives the SNDR, SFDR and linearity that no transistor run can show in CI time. A production test mode measures the reference ratio with no precision source. The user's view, with the frame timing and the test mode, is in the [datasheet](doc/datasheet.rst).
 
 ![Drawn array](doc/cdac_layout.png)
 
@@ -11,10 +11,11 @@ The DAC uses the scaled-reference technique. Each side has a coarse array of 32 
 ```
  vinp -> bootstrap_switch -> cdac P (32 coarse + 32 fine) -- top_p --+
  vinn -> bootstrap_switch -> cdac N (32 coarse + 32 fine) -- top_n --+--> comparator --> sar_logic --> code[9:0], valid
-            coarse_driver (vrefp, vrefn), fine_driver (vfp, vfn)         preamp1, offset_store, preamp2,
+            coarse_driver (vrefp, vrefn), fine_driver (vfp, vfn, vfm)    preamp1, offset_store, preamp2,
  vrefp, vrefn -> ladder_full -- tap 12: vcm --> top_switch               strongarm, sr_latch, latch_clock
                  tap 4 -> refbuf_low  --+
-                 tap 10 -> refbuf_high -+-- ladder_fine -- taps 11, 13: vfn, vfp
+                 tap 10 -> refbuf_high -+-- ladder_fine -- taps 11, 12, 13: vfn, vfm, vfp
+ term_switch ties the coarse terminations of P and N in the fine trials
  bias (constant-gm with start-up) -> preamps, buffers
 ```
 
@@ -56,9 +57,9 @@ Every figure below comes from the sign-off run of the fresh-clone CI run of comm
 
 Bold figures miss their limit. fine_settle stands in `signoff/pending` with its three recorded attempts under `runs/attempts/`, and the model carries that residue in every coarse trial. The DNL row is a stretch row, printed and gating nothing. Of the power, 0.951 mW comes from the supply and 0.027 mW from the reference, with the placed and routed logic of the flow on kit cells and its extracted wire capacitance. The converter's own rows on the comparator, the reference buffers, start-up and the fine array are in the datasheet. The comparator offset is met on its 16 fixed draws with a thin margin (doc/notes/comparator-residual-offset.md).
 
-The comparator decision bench (`comparator`) still resets the top plates with a small PMOS device instead of top_switch. With the 20 um switch of the cell, the top-plate difference stood 0.2 to 0.3 mV off after a ±200 mV trial, so two of the 0.2 mV inputs that follow reached the comparator with the wrong sign (doc/notes/comparator-noise-bench.md). Why the switch leaves that charge has not been run down yet, and the ramp bench, which holds the cell, converts exactly.
+The comparator decision bench (`comparator`) resets the top plates with the converter's own `top_switch` and starts each frame's first trial only once both switches are off (source-gate voltage of 0.2 V or less). The 0.2 to 0.3 mV that an earlier version left on the plates came from the bench, whose first input arrived while the switch still conducted (doc/notes/comparator-noise-bench.md).
 
-The array's own row (array_ratio in `signoff/cdac.toml`) cannot be judged by signoff yet, because the locked row does not say that the array has no supply. `make array-check` runs the same bench on the same extraction in plain ngspice at the three corners, and CI runs it too. DRC, LVS and the planted layout fault pass in `signoff run signoff/cdac.toml`.
+The array's own row (array_ratio in `signoff/cdac.toml`) is judged by `signoff run signoff/cdac.toml` on the extracted array, with DRC, LVS and the planted layout fault.
 
 Four planted faults are `[[fault]]` entries, each a patch that the sign-off applies to a copy and whose row must then fail: the first preamplifier's loads drawn at a quarter of their length (`preamp1_short_load`, caught by comparator_noise), vfp taken from the wrong tap of ladder_fine (`ladder_fine_tap`, caught by ratio at every corner; one model-bench run at tt on a patched copy of 79d4a95 took the model's SNDR from 59.10 to 40.19 dB, doc/notes/model.md), the test mode's null search started one code below mid-code (`null_search_start`, caught by logic_bench), and a fine unit wired to a coarse group in the drawn array (`cdac_f1_on_c1`, caught by LVS).
 
@@ -73,13 +74,12 @@ On a fresh machine, these two commands do all the set-up themselves:
     make ramp-tt     # builds the netlists, the layout, the RTL and model images and the routed logic, then runs the ramp bench at tt
     make test        # the tcltest suite of the measurement scripts
 
-`bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests and the array check, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage. In a fresh-clone run of commit 30b5949 with the shared folder beside it and an empty HOME, both configurations ended SIGNOFF OPEN, with only fine_settle and the array's tool row open, and every planted fault was caught. The build took 154 s and the sign-off stage 1967 s on 8 cores, about 36 minutes in all, over the 30 minute aim. The power bench sets that length, because it runs the routed logic's 277 kit cells on transistors for 35 to 50 minutes on one core.
+`bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage. In a fresh-clone run of commit 30b5949 with the shared folder beside it and an empty HOME, both configurations ended SIGNOFF OPEN, with only fine_settle and the array's tool row open, and every planted fault was caught. The build took 154 s and the sign-off stage 1967 s on 8 cores, about 36 minutes in all, over the 30 minute aim. The power bench sets that length, because it runs the routed logic's 277 kit cells on transistors for 35 to 50 minutes on one core.
 
-Three longer runs stay out of CI, and their output is committed:
+Two longer runs stay out of CI, and their output is committed:
 
     make mismatch    # the ratio with 16 fixed-seed samples at every corner, into runs/mismatch/ratio.txt
     make crossings   # each block's shortest bench at the corner crossings, into runs/crossings/results.txt
-    make array-check # the array's ratio on its extraction in plain ngspice (CI runs this one)
 
 ## Layout of the repository
 
