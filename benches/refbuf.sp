@@ -14,7 +14,7 @@ xfull_a vrefp_a vrefn_a 0 tap4_a tap10_a vcm_a ladder_full
 xbias_ref_a vdd 0 vbn_a tap10_a replica_a replica_a pbias_a nbias_a ncasc_a pcasc_a refbuf_bias
 xlow_a vdd 0 pbias_a nbias_a ncasc_a pcasc_a tap4_a sense_a bottom_a refbuf_low
 xhigh_a vdd 0 pbias_a nbias_a ncasc_a pcasc_a tap10_a top_a top_a refbuf_high
-xfine_a top_a bottom_a 0 vfp_a vfn_a ladder_fine
+xfine_a top_a bottom_a 0 vfp_a vfn_a vfm_a ladder_fine
 xdecap_a vrefp_a vrefn_a vfp_a vfn_a vcm_a tap4_a tap10_a 0 ref_decap
 vprobe_low sense_a bottom_a dc 0 ac 0
 iprobe_low 0 sense_a dc 0 ac 0
@@ -34,7 +34,7 @@ xfull_b vrefp_b vrefn_b 0 tap4_b tap10_b vcm_b ladder_full
 xbias_ref_b vdd 0 vbn_b tap10_b replica_b replica_b pbias_b nbias_b ncasc_b pcasc_b refbuf_bias
 xlow_b vdd 0 pbias_b nbias_b ncasc_b pcasc_b tap4_b bottom_b bottom_b refbuf_low
 xhigh_b vdd 0 pbias_b nbias_b ncasc_b pcasc_b tap10_b sense_b top_b refbuf_high
-xfine_b top_b bottom_b 0 vfp_b vfn_b ladder_fine
+xfine_b top_b bottom_b 0 vfp_b vfn_b vfm_b ladder_fine
 xdecap_b vrefp_b vrefn_b vfp_b vfn_b vcm_b tap4_b tap10_b 0 ref_decap
 vprobe_high sense_b top_b dc 0 ac 0
 iprobe_high 0 sense_b dc 0 ac 0

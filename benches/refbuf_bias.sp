@@ -14,7 +14,7 @@ xfull vrefp vrefn 0 tap4 tap10 vcm ladder_full
 xbias_ref vdd 0 vbn tap10 sense replica pbias nbias ncasc pcasc refbuf_bias
 xlow vdd 0 pbias nbias ncasc pcasc tap4 bottom bottom refbuf_low
 xhigh vdd 0 pbias nbias ncasc pcasc tap10 top top refbuf_high
-xfine top bottom 0 vfp vfn ladder_fine
+xfine top bottom 0 vfp vfn vfm ladder_fine
 xdecap vrefp vrefn vfp vfn vcm tap4 tap10 0 ref_decap
 vprobe sense replica dc 0 ac 0
 iprobe 0 sense dc 0 ac 0

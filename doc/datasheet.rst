@@ -393,36 +393,26 @@ limit applies at all four unless it names a corner.
 The model's parameters at each corner come from runs inside the model bench: the ratio and its
 sigma from the ratio deck and 16 fixed-seed samples of it, every group's capacitance from the
 extracted array with one fixed-seed draw of the kit's cap_cmim mismatch, the comparator's trip
-point and noise from its benches, and the fine-reference residue from the fine_settle deck,
-which the model adds to every coarse trial. SNDR and SFDR are the lower of two sines with the
-ratio at its two 3-sigma bounds. The DNL comes from a search of every code edge at the bound with
-the lower SNDR. The six inputs of the agreement row are converted by the transistors and by the
-model at the same corner, in the same bench.
+point and its spread from the offset bench, nominal and on 16 fixed seeds, the noise from its
+bench, the signed span error at each fine latch instant from the fine_settle deck, and the two
+attenuations and the coarse-against-fine shift from the sampling deck. The model applies each
+error where the circuit has it: the span error only in the fine trials, through the charges,
+and no residue in the coarse trials, where the fine plates rest on vfm. SNDR and SFDR are the
+lowest of four sines with the ratio and the comparator offset each at a 3-sigma bound. The DNL
+comes from a search of every code edge at both offset bounds, and the larger is kept
+(``doc/notes/model.md``). The six inputs of the agreement row are converted by the transistors
+and by the model at the same corner, in the same bench.
 
 Rows not met
 ------------
 
-Bold figures miss their limit. Each binding row that is missed stands in ``signoff/pending``
-with its best figures and its recorded attempts.
+Bold figures miss their limit. Each row that is missed stands in ``signoff/pending`` with its
+best figures.
 
-* Fine-reference residue (the project's own ``fine_settle`` row, at most 0.1 LSB): 0.112 LSB at
-  ss_cold and 0.151 LSB at ss_hot. What is left is the first fine trial's own step on group 16,
-  which recovers through ladder_fine and the 2 pF across the taps. Three attempts are recorded
-  under ``runs/attempts/``. The model adds the full residue to every coarse trial, and the
-  whole converter still converts the six ramp inputs exactly at both corners.
-* DNL (a stretch row, at most 0.5 LSB): 0.525 LSB at ss_hot. The capacitor draw leaves
-  0.32 LSB at the transitions where coarse group 4 turns on (codes 127, 383, 639 and 895), and
-  the residue above adds the rest. With no residue the same draw gives 0.323 LSB (M, an edge search on the ss_hot
-  parameters of the model bench on commit 84ca216, ``runs/attempts/dnl-1.md``).
-* The drawn array's own ratio row (``signoff/cdac.toml``) is not judged by the sign-off, because
-  the locked row has no way to say that the array has no supply. ``make array-check`` runs the
-  same bench on the same extraction in plain ngspice at three corners, and CI runs it. Its
-  figures are in the table above.
-
-The comparator's residual offset meets its row on its 16 fixed draws (sigma 350 uV), with a thin
-margin. The routed logic's setup slack is met by 0.046 ns at the slow corner. Registering the
-DAC lines raised it to 0.40 ns, but the 49 cells more took the power to 1.04 mW (L and E,
-``flow`` and ``power`` runs on commit 8527ea7, ``doc/notes/flow.md``).
+* Top-plate agreement (the project's own ``top_agreement`` row, at most 0.1 LSB): at the first
+  trial of one conversion, where the top plates are 0.12 V apart, the transistors read about
+  0.74 mV below the model, 1.05 LSB at the input, while the trials near a decision agree within
+  0.04 LSB. The charge that the model misses at large swings has not been run down.
 
 Plots
 -----
