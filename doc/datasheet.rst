@@ -144,6 +144,11 @@ limit applies at all four unless it names a corner.
    :header-rows: 1
    :widths: 34 16 10 10 10 10 10
 
+The table gives the sign-off run of commit 30b5949, before the fine arrays were parked on vfm
+and before the comparator change, except where a row names a later run. The runs on the present
+circuits are listed in the README.
+
+
    * - Figure
      - Limit
      - tt
@@ -263,13 +268,13 @@ limit applies at all four unless it names a corner.
      - 76.8
      - 72.5
      - S, ``refbuf_bias``
-   * - fine-reference residue at the latch (LSB)
+   * - fine-reference residue at the fine latch instants, weighted (LSB)
      - at most 0.1, own row
-     - 0.054
-     - **0.112**
-     - **0.151**
-     - 0.066
-     - E, ``fine_settle``
+     - 0.028
+     - 0.057
+     - 0.071
+     - 0.016
+     - E, ``fine_settle`` on the parked arrays (doc/notes/fine-array-park.md)
    * - fine group recovery at reconnection (ps)
      - at most 500, own row
      - 79
@@ -321,7 +326,7 @@ limit applies at all four unless it names a corner.
      - E, ``comparator``
    * - residual offset, 16 mismatch samples (uV)
      - within ±800, at tt, own row
-     - -462 to 714
+     - -331 to 447 (sigma 201, commit eaab2fd)
      -
      -
      -
@@ -388,7 +393,7 @@ limit applies at all four unless it names a corner.
      - 3.3e-5
      -
      - 2.2e-6
-     - E, ``make array-check``
+     - E, ``array`` in ``signoff run signoff/cdac.toml`` (CI run of 30b5949 in plain ngspice)
 
 The model's parameters at each corner come from runs inside the model bench: the ratio and its
 sigma from the ratio deck and 16 fixed-seed samples of it, every group's capacitance from the

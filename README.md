@@ -35,6 +35,24 @@ The DAC uses the scaled-reference technique. Each side has a coarse array of 32 
 
 ## Results
 
+The fine arrays now rest on vfm outside the fine trials, and the comparator got a larger latch and second preamplifier. A whole sign-off run of this design had not finished when these figures were written, so the table below still gives the sign-off run of commit 30b5949, before those changes, and is kept for comparison only. The runs made on the present circuits (extracted array, `signoff sim` at each corner, commits on the merged branches, doc/notes/fine-array-park.md, doc/notes/comparator-residual-offset.md and doc/notes/model.md) gave:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, view |
+|---|---|---|---|---|---|---|
+| coarse against fine attenuation (%) | 1, own row | 0.128 | 0.126 | 0.093 | 0.215 | `sampling`, E |
+| largest trial error of the sampling bench (LSB) | 0.25, own row | 0.069 | 0.075 | 0.047 | 0.078 | `sampling`, E |
+| fine-reference residue, weighted (LSB) | 0.1, own row | 0.028 | 0.057 | 0.071 | 0.016 | `fine_settle`, E |
+| ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | not run to its end | 0 | 0 | `ramp`, E |
+| comparator residual offset, 16 draws (uV) | ±800, own row | -331 to 447 | | | | `comparator_offset`, E |
+| comparator noise (uV rms) | 200 at ss_hot | 98.6 | 82.5 | 114.0 | 114.9 | `comparator_noise`, E |
+| step at a coarse boundary from the offset at 3 sigma (LSB) | 0.1, own row | 0.000 | | | | `model`, M |
+| top-plate agreement, model against transistors (LSB) | 0.1, own row | **1.05** | | | | `model`, M and E |
+| SNDR, worst of the four bounds (dB) | 56 | 59.13 | | | | `model`, M |
+
+The model figures at tt come from a model-bench run on a merge of the model and circuit branches before the comparator change. `make mismatch` on commit ce69169 gives the ratio within -0.103% and +0.089% over 16 samples at every corner (`runs/mismatch/ratio.txt`). The whole sign-off run, with power and test_frame on the new circuits, is the next CI run.
+
+### Sign-off run of commit 30b5949 (previous design)
+
 Every figure below comes from the sign-off run of the fresh-clone CI run of commit 30b5949 (`signoff run signoff/hingeref_sar.toml`, in `.ci/run`). M marks the real-number model on parameters from transistor runs of the same corner, E a transistor run with the leaf cells as schematics and the capacitor array extracted from its layout, S a schematic run that does not hold the array, and L the logic. The [datasheet](doc/datasheet.rst) has the full table, with the project's own rows.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, view |
