@@ -140,14 +140,13 @@ and L the logic (RTL in Icarus, or the routed layout in OpenROAD). The corners a
 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and every
 limit applies at all four unless it names a corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 16 10 10 10 10 10
-
 The table gives the sign-off run of commit 30b5949, before the fine arrays were parked on vfm
 and before the comparator change, except where a row names a later run. The runs on the present
 circuits are listed in the README.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10 10
 
    * - Figure
      - Limit
