@@ -42,7 +42,7 @@ The fine arrays now rest on vfm outside the fine trials, and the comparator got 
 | coarse against fine attenuation (%) | 1, own row | 0.128 | 0.126 | 0.093 | 0.215 | `sampling`, E |
 | largest trial error of the sampling bench (LSB) | 0.25, own row | 0.069 | 0.075 | 0.047 | 0.078 | `sampling`, E |
 | fine-reference residue, weighted (LSB) | 0.1, own row | 0.028 | 0.057 | 0.071 | 0.016 | `fine_settle`, E |
-| ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | not run to its end | 0 | 0 | `ramp`, E |
+| ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | 1 | 0 | 0 | `ramp`, E, in the unfinished fresh-clone sign-off run of 4e5914a |
 | comparator residual offset, 16 draws (uV) | ±800, own row | -331 to 447 | | | | `comparator_offset`, E |
 | comparator noise (uV rms) | 200 at ss_hot | 98.6 | 82.5 | 114.0 | 114.9 | `comparator_noise`, E |
 | step at a coarse boundary from the offset at 3 sigma (LSB) | 0.1, own row | 0.000 | | | | `model`, M |
