@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists logic model layout flow test ramp-tt mismatch signoff crossings clean
+.PHONY: powerup all netlists logic model layout flow test ramp-tt mismatch signoff crossings clean
 KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 all: netlists logic model layout flow
@@ -104,6 +104,19 @@ crossings: all
 	      -j $(JOBS) --out build/crossings/$$bench 2>&1 | grep -v '^Not a sign-off' || true; \
 	  done; \
 	} | tee runs/crossings/results.txt
+
+# First conversions after the supply comes up, at the slow cold corner, outside CI. The
+# output is committed under runs/powerup.
+powerup: netlists logic layout
+	@mkdir -p runs/powerup build
+	@{ echo "# commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches rtl signoff || echo ', with local changes'), extracted cdac"; \
+	  command="signoff sim runs/powerup/powerup.toml powerup --corner ss_cold -j 1 --out build/powerup"; \
+	  echo "$$ $$command"; \
+	  $$command > build/powerup.log 2>&1; status=$$?; \
+	  grep -v '^Not a sign-off' build/powerup.log; \
+	  echo "exit status $$status"; \
+	} > runs/powerup/results.txt
+	@cat runs/powerup/results.txt
 
 clean:
 	rm -rf build

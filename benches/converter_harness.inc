@@ -5,7 +5,10 @@
 .param tframe={16*tclk}
 .param tedge=4n
 .param trst=12n
-.param tsample0={tedge+5*tclk}
+* After reset the logic tracks for 12 frames before its first conversion (start-up hold)
+.param thold={12*tframe}
+.csparam hold_time={thold}
+.param tsample0={tedge+5*tclk+thold}
 .csparam supply={vdd}
 .csparam vrefp_bench={vrefp}
 .csparam vrefn_bench={vrefn}
@@ -15,8 +18,11 @@
 .param vcmi=0.6
 .param tstep=2n
 
-* Supply and bench reference, each through its source impedance
-vsupply vdd_src 0 {vdd}
+* Supply and bench reference, each through its source impedance. The supply is constant
+* unless a deck sets supply_ramp after this include, which ramps it up from zero over that
+* time, from time zero.
+.param supply_ramp=0
+vsupply vdd_src 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {supply_ramp + 1n} {vdd})
 rsupply vdd_src vdd 0.5
 vground vss 0 0
 vrefp_src vrefp_src 0 {vrefp}

@@ -38,7 +38,8 @@ vinn_src vinn_src 0 pwl(0 {vcmi-vd0/2}
 
 .control
 * 200 ps print step, as in the ramp bench (doc/notes/transient-step.md)
-tran 200p 760n
+let run_end = hold_time + 760n
+tran 200p $&run_end
 
 * Average power drawn from the supply and from the bench reference
 let supply_power = -v(vdd_src) * i(vsupply)

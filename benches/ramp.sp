@@ -56,7 +56,8 @@ vinn_src vinn_src 0 pwl(0 {vcmi-vd0/2}
 .control
 * A 200 ps print step lets ngspice take long steps between the edges, which stay
 * breakpoints. It gave the same codes as 20 ps in half the time.
-tran 200p 1750n
+let run_end = hold_time + 1750n
+tran 200p $&run_end
 
 * One line a scored frame: the input at its sampling instant, then the code while valid
 echo "* frame input_v code valid" > ramp_samples.txt

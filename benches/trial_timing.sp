@@ -38,7 +38,8 @@ vinn_src vinn_src 0 pwl(0 {vcmi-vd0/2}
 + v(xdut.xcomparator.p2p) v(xdut.xcomparator.p2n) v(xdut.xcomparator.sap) v(xdut.xcomparator.san)
 
 .control
-tran 200p 770n
+let run_end = hold_time + 770n
+tran 200p $&run_end
 let half = supply/2
 let vtop = v(xdut.top_p) - v(xdut.top_n)
 let vpre = v(xdut.xcomparator.p2p) - v(xdut.xcomparator.p2n)

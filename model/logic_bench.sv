@@ -44,16 +44,21 @@ module logic_bench;
     endtask
 
     // Frame rhythm: valid only in cycle 15, and there after every conversion frame and never
-    // after a test frame; the test outputs stay low from one cycle after a test frame on
+    // after a test frame or a frame of the start-up hold; the test outputs stay low from one
+    // cycle after a test frame on
     logic frame_tested = 1'b0;
+    logic frame_held = 1'b0;
     logic was_testing = 1'b0;
     always @(negedge clk) begin
         if (rst_n) begin
-            if (adc.conversion.cycle == 4'd14)
+            if (adc.conversion.cycle == 4'd14) begin
                 frame_tested = adc.conversion.testing;
+                frame_held = adc.conversion.holding;
+            end
             if (adc.conversion.cycle == 4'd15)
-                check(valid === !frame_tested,
-                      $sformatf("valid %b after a frame with testing %b", valid, frame_tested));
+                check(valid === (!frame_tested && !frame_held),
+                      $sformatf("valid %b after a frame with testing %b, holding %b", valid,
+                                frame_tested, frame_held));
             else
                 check(valid === 1'b0, "valid outside cycle 15");
             if (!adc.conversion.testing && !was_testing)
@@ -75,12 +80,42 @@ module logic_bench;
                       $sformatf("fine_en %b, share %b in cycle 15 before a frame with testing %b",
                                 adc.fine_en, adc.share, adc.conversion.testing));
             else
-                check(adc.fine_en === (adc.conversion.testing || fine_trials)
-                      && adc.share === (!adc.conversion.testing && fine_trials),
+                check(adc.fine_en === (adc.conversion.testing
+                                       || (fine_trials && !adc.conversion.holding))
+                      && adc.share === (!adc.conversion.testing && !adc.conversion.holding
+                                        && fine_trials),
                       $sformatf("fine_en %b, share %b in cycle %0d with testing %b", adc.fine_en,
                                 adc.share, adc.conversion.cycle, adc.conversion.testing));
         end
     end
+
+    // Start-up hold: the converter tracks, with no trial and no test frame, until the end of
+    // frame HOLD_FRAMES after reset
+    always @(negedge clk) begin
+        if (rst_n && adc.conversion.holding)
+            check(adc.sample === 1'b1 && adc.track === 1'b1 && adc.comp_en === 1'b0
+                  && adc.fine_en === 1'b0 && adc.share === 1'b0 && valid === 1'b0
+                  && !adc.conversion.testing && test_bit === 1'b0 && test_phase === 1'b0,
+                  $sformatf("converter active in the start-up hold, cycle %0d",
+                            adc.conversion.cycle));
+    end
+
+    // Releases reset and counts the clock edges to the first valid: the first frame after
+    // reset has 15 cycles, every other one 16
+    localparam int HOLD_FRAMES = 12;
+    localparam int FIRST_VALID_EDGE = 15 + 16 * HOLD_FRAMES;
+    task automatic release_reset;
+        int edges = 0;
+        rst_n = 1'b1;
+        do begin
+            @(posedge clk);
+            edges++;
+            #1;
+        end while (valid !== 1'b1 && edges < 2 * FIRST_VALID_EDGE);
+        check(edges == FIRST_VALID_EDGE,
+              $sformatf("first valid at clock edge %0d after reset, %0d expected", edges,
+                        FIRST_VALID_EDGE));
+    endtask
 
     // Test-mode stream as a tester reads it: every change of test_phase starts a frame, whose
     // five decisions come out on test_bit in that cycle and the four after it, MSB first
@@ -170,9 +205,7 @@ module logic_bench;
         check(adc.sample === 1'b1 && adc.track === 1'b1 && valid === 1'b0 && code === 10'd0
               && adc.fine_en === 1'b0 && adc.share === 1'b0,
               "reset state of sample, track, valid, code, fine_en or share");
-        #(2 * PERIOD) rst_n = 1'b1;
-        @(posedge valid);
-        #1;
+        #(2 * PERIOD) release_reset();
 
         // Codes at every coarse edge and mid-code at a fixed-seed spread
         foreach (edges[i])
@@ -202,10 +235,22 @@ module logic_bench;
         #1 check(adc.sample === 1'b1 && adc.track === 1'b1 && valid === 1'b0 && code === 10'd0
                  && adc.comp_en === 1'b0 && adc.fine_en === 1'b0 && adc.share === 1'b0,
                  "state right after a reset in the middle of a frame");
-        #(2 * PERIOD) rst_n = 1'b1;
-        @(posedge valid);
-        #1 check(code == expected_code(0.2), "first code after a reset in the middle of a frame");
+        #(2 * PERIOD) release_reset();
+        check(code == expected_code(0.2), "first code after a reset in the middle of a frame");
         check_conversion(-0.3 + 0.5 * LSB);
+
+        // Test mode asked for from reset on: the hold runs first, then test frames
+        rst_n = 1'b0;
+        test_mode = 1'b1;
+        #(2 * PERIOD) rst_n = 1'b1;
+        repeat (HOLD_FRAMES - 1) wait_cycle(4'd15);
+        check(!adc.conversion.testing, "test frame in the start-up hold");
+        wait_cycle(4'd15);
+        check(adc.conversion.testing, "no test frame after the start-up hold");
+        test_mode = 1'b0;
+        repeat (2) wait_cycle(4'd15);
+        @(posedge valid);
+        #1;
 
         // Test mode on both signs of the ratio error
         check_test_mode(1.5e-2, 128);

@@ -6,6 +6,7 @@
 module reset_bench;
 
     localparam real PERIOD = 15.625;
+    localparam int HOLD_FRAMES = 12;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -60,7 +61,7 @@ module reset_bench;
         #1 checking = 1'b1;
         repeat (3) @(posedge clk);
         #3 rst_n = 1'b1;
-        repeat (5 * 16) @(posedge clk);
+        repeat ((HOLD_FRAMES + 5) * 16) @(posedge clk);
         test_mode = 1'b1;
         repeat (5 * 16) @(posedge clk);
         test_mode = 1'b0;

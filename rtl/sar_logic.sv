@@ -9,6 +9,8 @@
 // In test mode every frame measures the reference ratio instead: the P side steps between its
 // coarse LSB and its whole fine array, and a 5-bit search on the N fine array nulls the result.
 // Frames alternate between the two directions of that step (type A and type B).
+// After reset the converter tracks for HOLD_FRAMES frames, with no trials and valid low, while
+// the reference settles from power-up; conversions and test frames start after that.
 `timescale 1ns / 1ps
 
 module sar_logic (
@@ -36,6 +38,9 @@ module sar_logic (
     localparam logic [3:0] LAST_TRIAL = 4'd14;
     localparam logic [9:0] START = 10'b10_0000_0000;
 
+    // Start-up hold: 12 frames (3 us) cover the 2 us reference start-up and its settling
+    localparam logic [3:0] HOLD_FRAMES = 4'd12;
+
     // Test frame: P step in cycle 6, null search in cycles 8 to 12
     localparam logic [3:0] STEP = 4'd6;
     localparam logic [3:0] FIRST_NULL = 4'd8;
@@ -49,6 +54,11 @@ module sar_logic (
     logic [9:0] decided;
     logic       tracking_next;
     logic [9:0] trial_next;
+
+    logic [3:0] held;        // frames of the start-up hold that have ended
+    logic       holding;     // this frame tracks and converts nothing
+    logic       hold_next;   // the next frame holds too, valid in the last cycle of a frame
+    logic       testing_next;
 
     logic       testing;     // this frame measures the ratio
     logic       type_b;      // this test frame steps from the fine array to the coarse LSB
@@ -67,6 +77,18 @@ module sar_logic (
     assign trial_next = decided | (trial_bit >> 1);
 
     assign tracking_next = (cycle >= LAST_TRIAL) || (cycle < LAST_TRACK);
+
+    assign holding      = held != HOLD_FRAMES;
+    assign hold_next    = holding && (held != HOLD_FRAMES - 4'd1);
+    assign testing_next = test_mode && !hold_next;
+
+    // Start-up hold
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            held <= 4'd0;
+        else if (holding && cycle == LAST_TRIAL)
+            held <= held + 4'd1;
+    end
 
     // Null search on the N side: top_n rises with every unit at vfp, so keep the bit while
     // top_p is still above it
@@ -87,12 +109,12 @@ module sar_logic (
             valid   <= 1'b0;
         end else begin
             cycle   <= cycle + 4'd1;
-            sample  <= tracking_next;
-            valid   <= !testing && (cycle == LAST_TRIAL);
+            sample  <= tracking_next || holding;
+            valid   <= !testing && !holding && (cycle == LAST_TRIAL);
 
             if (cycle == LAST_TRIAL) begin
-                track   <= !test_mode;
-                fine_en <= test_mode;
+                track   <= !testing_next;
+                fine_en <= testing_next;
                 share   <= 1'b0;
                 comp_en <= 1'b0;
             end else if (testing) begin
@@ -101,16 +123,16 @@ module sar_logic (
                 share   <= 1'b0;
                 comp_en <= (cycle >= FIRST_NULL - 4'd1) && (cycle < LAST_NULL);
             end else begin
-                track   <= tracking_next;
-                fine_en <= (cycle >= LAST_COARSE) && (cycle < LAST_TRIAL);
-                share   <= (cycle >= LAST_COARSE) && (cycle < LAST_TRIAL);
-                comp_en <= (cycle >= LAST_TRACK) && (cycle < LAST_TRIAL);
+                track   <= tracking_next || holding;
+                fine_en <= !holding && (cycle >= LAST_COARSE) && (cycle < LAST_TRIAL);
+                share   <= !holding && (cycle >= LAST_COARSE) && (cycle < LAST_TRIAL);
+                comp_en <= !holding && (cycle >= LAST_TRACK) && (cycle < LAST_TRIAL);
             end
 
-            if (cycle > LAST_TRACK && cycle <= LAST_TRIAL)
+            if (!holding && cycle > LAST_TRACK && cycle <= LAST_TRIAL)
                 trial <= (cycle == LAST_TRIAL) ? START : trial_next;
 
-            if (!testing && cycle == LAST_TRIAL)
+            if (!testing && !holding && cycle == LAST_TRIAL)
                 code <= decided;
         end
     end
@@ -126,7 +148,7 @@ module sar_logic (
             test_phase <= 1'b0;
         end else begin
             if (cycle == LAST_TRIAL) begin
-                testing   <= test_mode;
+                testing   <= testing_next;
                 type_b    <= testing && test_mode && !type_b;
                 stepped   <= 1'b0;
                 null_code <= MID;
