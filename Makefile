@@ -27,11 +27,16 @@ build/spice/%.spice: xschem/%.sch
 	@! grep -q "IS MISSING" $@ || { echo "Error: $@ has missing devices"; rm -f $@; exit 1; }
 
 # RTL for d_cosim
-logic: build/logic/sar_logic.vvp
+logic: build/logic/sar_logic.vvp build/logic/sar_logic_started.vvp
 
 build/logic/sar_logic.vvp: rtl/sar_logic.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# The converter benches start at the end of the start-up hold
+build/logic/sar_logic_started.vvp: rtl/sar_logic.sv benches/sar_logic_started.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
 
 # Real-number model around the same RTL
 MODEL_SOURCES := rtl/sar_logic.sv model/sar_analog.sv model/hingeref_sar_model.sv

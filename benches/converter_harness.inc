@@ -5,8 +5,10 @@
 .param tframe={16*tclk}
 .param tedge=4n
 .param trst=12n
-* After reset the logic tracks for 12 frames before its first conversion (start-up hold)
-.param thold={12*tframe}
+* Start of the first conversion after reset. The logic's start-up hold (12 frames of
+* tracking) is skipped by a bench that runs sar_logic_started, and a bench that runs the
+* product's sar_logic sets thold={12*tframe} after this include.
+.param thold=0
 .csparam hold_time={thold}
 .param tsample0={tedge+5*tclk+thold}
 .csparam supply={vdd}

@@ -507,7 +507,7 @@ proc model::main {} {
     set temperature [model::environment SIGNOFF_TEMP]
     set standard_cells [file join [model::environment PDK_ROOT] ihp-sg13g2 libs.ref \
                             sg13g2_stdcell spice sg13g2_stdcell.spice]
-    foreach path [list build/model/model.vvp build/logic/sar_logic.vvp $standard_cells] {
+    foreach path [list build/model/model.vvp build/logic/sar_logic_started.vvp $standard_cells] {
         if {![file readable $path]} {
             error "$path is missing (make all builds the project's part)"
         }

@@ -38,8 +38,7 @@ vinn_src vinn_src 0 pwl(0 {vcmi-vd0/2}
 
 .control
 * 200 ps print step, as in the ramp bench (doc/notes/transient-step.md)
-let run_end = hold_time + 760n
-tran 200p $&run_end
+tran 200p 760n
 
 * Average power drawn from the supply and from the bench reference
 let supply_power = -v(vdd_src) * i(vsupply)

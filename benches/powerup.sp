@@ -10,9 +10,11 @@
 .include benches/converter_harness.inc
 
 * Supply from zero in 100 ns with the bench reference present, and reset released just as
-* the supply arrives, the earliest that a user can release it
+* the supply arrives, the earliest that a user can release it. The product's logic runs its
+* whole start-up hold.
 .param supply_ramp=100n
 .param trst=100n
+.param thold={12*tframe}
 
 * One input whose fine code is 31, where a span error shows most: code 543
 .param vd0={543.5*lsb-0.8}

@@ -5,7 +5,8 @@
 .include spice/sar_logic_cosim.spice
 .include spice/hingeref_sar.spice
 
-.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_logic.vvp"]
+* The logic starts at the end of its start-up hold (benches/sar_logic_started.sv)
+.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_logic_started.vvp"]
 
 .option method=gear reltol=1e-4
 * The bootstrap capacitors float while the switches track at reset, so every node gets
@@ -56,8 +57,7 @@ vinn_src vinn_src 0 pwl(0 {vcmi-vd0/2}
 .control
 * A 200 ps print step lets ngspice take long steps between the edges, which stay
 * breakpoints. It gave the same codes as 20 ps in half the time.
-let run_end = hold_time + 1750n
-tran 200p $&run_end
+tran 200p 1750n
 
 * One line a scored frame: the input at its sampling instant, then the code while valid
 echo "* frame input_v code valid" > ramp_samples.txt

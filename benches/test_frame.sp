@@ -5,7 +5,8 @@
 .include spice/sar_logic_cosim.spice
 .include spice/hingeref_sar.spice
 
-.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_logic.vvp"]
+* The logic starts at the end of its start-up hold (benches/sar_logic_started.sv)
+.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_logic_started.vvp"]
 
 .option method=gear reltol=1e-4
 * The bootstrap capacitors float while the switches track at reset, so every node gets
@@ -15,15 +16,15 @@
 .param duty=0.5
 .include benches/converter_harness.inc
 
-* Test mode is high from the start, so the first frame after the start-up hold is type A
-* and the second type B. Like test_level, this replaces the harness's value because it comes
-* after the include.
+* Test mode is high from the start, so frame 0 converts, frame 1 is type A and frame 2 type B
 .param test_level=1
 
 * The logic's outputs are all low in the operating point, so at time zero the top switches,
 * the fine gates and the bootstrapped switches close at once and pull the reference about
-* 50 mV off. The start-up hold of the logic (3 us of tracking) lets the ladders come back
-* before the first test frame, as on a tester.
+* 50 mV off. Reset is held for 1 us, until the ladders are back within 0.4 mV, so that the
+* test frames see a settled reference as they would on a tester. Like test_level, this
+* replaces the harness's value because it comes after the include.
+.param trst=1u
 .csparam tclk_c={tclk}
 .csparam duty_c={duty}
 
@@ -37,8 +38,7 @@ vinn_src vinn_src 0 {vcmi-vd0/2}
 + v(test_bit) v(test_phase)
 
 .control
-let run_end = hold_time + 500n
-tran 200p $&run_end
+tran 200p 1750n
 
 let half = supply/2
 let full_span = v(vrefp) - v(vrefn)
@@ -51,7 +51,7 @@ echo "* frame phase_before phase_after bit4 bit3 bit2 bit1 bit0 move_uv null_ste
 * N step lands at the start of cycle 9 and test_bit carries the decisions in cycles 9 to 13.
 * Differences are formed here because echo keeps only six digits.
 foreach frame 1 2
-  let falls = $frame
+  let falls = $frame + 1
   meas tran tsample$frame when v(xdut.sample)=$&half fall=$&falls
   let t5 = tsample$frame
 

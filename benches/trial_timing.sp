@@ -5,7 +5,8 @@
 .include spice/sar_logic_cosim.spice
 .include spice/hingeref_sar.spice
 
-.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_logic.vvp"]
+* The logic starts at the end of its start-up hold (benches/sar_logic_started.sv)
+.model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_logic_started.vvp"]
 
 .option method=gear reltol=1e-4
 * The bootstrap capacitors float while the switches track at reset, so every node gets
@@ -38,8 +39,7 @@ vinn_src vinn_src 0 pwl(0 {vcmi-vd0/2}
 + v(xdut.xcomparator.p2p) v(xdut.xcomparator.p2n) v(xdut.xcomparator.sap) v(xdut.xcomparator.san)
 
 .control
-let run_end = hold_time + 770n
-tran 200p $&run_end
+tran 200p 770n
 let half = supply/2
 let vtop = v(xdut.top_p) - v(xdut.top_n)
 let vpre = v(xdut.xcomparator.p2p) - v(xdut.xcomparator.p2n)
