@@ -52,7 +52,8 @@ Ports
      - offset binary, floor((vinp - vinn + 0.8 V) / 1.5625 mV), clipped to 0 and 1023
    * - valid
      - output
-     - high for one cycle a frame (cycle 15) while code is new; low in test frames
+     - high for one cycle a frame (cycle 15) while code is new; low in test frames and in the
+       12 frames of the start-up hold after reset
    * - test_bit
      - output
      - raw decision of the ratio search, in test frames
@@ -65,6 +66,16 @@ Conversion
 ----------
 
 A frame is 16 cycles of clk, counted from the first cycle after reset.
+
+After every reset the converter holds for 12 frames (3 us at 64 MHz) while the reference
+settles from power-up. In the hold it tracks as in cycles 15 and 0 to 4, makes no trial, keeps
+valid low and ignores test_mode. The first conversion runs in frame 13, so valid first rises 207
+clock cycles (3.23 us) after rst_n is released, and rst_n may be released as soon as the supply
+is within its range. The hold follows from the reference_startup row, which puts every current
+of the reference within 2% of its final value by 2 us after the supply ramp, and from the fine
+span, which was within 0.05% by 1.85 us at every corner in the same bench
+(doc/notes/startup-hold.md). The first sampling instant comes 3.08 us after reset, over 1 us
+past the row's limit.
 
 .. list-table::
    :header-rows: 1
@@ -119,15 +130,16 @@ One code of D is about 1.6% of ratio, so a single pair of frames says little. Th
 noise (102 uV rms at tt against a fine step of 347 uV at the top plate, about 0.3 steps,
 from ``comparator_noise`` and ``test_frame`` in the CI run of 30b5949) dithers the codes, and the mean of a few hundred frames resolves a
 few tenths of a code or better. For example, the logic bench sets e = +1.5%, a 1 mV offset and
-150 uV of noise on the model, and reads mean codes of 13.233 in A frames and 12.225 in B frames
-over 128 frames of each type, which gives e = 1.008 / 62.992 = +1.60%. Because the dither is
+150 uV of noise on the model, and reads mean codes of 13.155 in A frames and 12.194 in B frames
+over 128 frames of each type, which gives e = 0.961 / 63.039 = +1.52% (``tclsh
+benches/logic.tcl`` on commit 948247a). Because the dither is
 thin, D can stay up to about 0.12 code (0.19% of ratio) off even after long averaging, an
 estimate made by hand and not from a run (doc/notes/test-mode.md). test_mode is sampled at the end of each frame's last trial, so the
-first test frame is the frame after the one in which it rises. After power-up the scaled
-reference needs about 1 us to settle to the accuracy of a ratio reading. A ``test_frame`` run
-that released reset at once found the fine span still 2.8% low at the first test frame, 333 ns
-after the start, and every tap back within 0.4 mV after 1 us (E, doc/notes/test-mode.md), so
-the bench holds reset for 1 us and readings should start after that time.
+first test frame is the frame after the one in which it rises, and never earlier than frame 13
+after a reset, once the start-up hold has let the scaled reference settle. A ``test_frame`` run
+that released reset at once, before the hold was built, found the fine span still 2.8% low at
+the first test frame, 333 ns after the start, and every tap back within 0.4 mV after 1 us (E,
+doc/notes/test-mode.md).
 
 Performance
 -----------

@@ -50,7 +50,7 @@ extracted once it was drawn).
        is the difference of the A and B null codes.
      - The ``logic`` bench (row ``logic_bench``) runs the test mode on the model with a 1 mV
        offset, 150 uV of noise and ratio errors of +1.5% and -0.8%, reads the null codes from
-       ``test_bit`` and ``test_phase`` as a tester does, and recovers +1.60% and -0.82% from
+       ``test_bit`` and ``test_phase`` as a tester does, and recovers +1.52% and -0.79% from
        128 frames of each type. The ``test_frame`` bench runs one A and one B frame on
        transistors.
    * - R5

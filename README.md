@@ -30,7 +30,7 @@ The DAC uses the scaled-reference technique. Each side has a coarse array of 32 
 | rst_n | input | asynchronous reset, active low |
 | test_mode | input | production test mode, which measures the reference ratio (sampled once a frame) |
 | code[9:0] | output | offset binary, floor((vinp - vinn + 0.8 V) / 1.5625 mV), clipped to 0..1023 |
-| valid | output | high for one cycle a frame while code is stable |
+| valid | output | high for one cycle a frame while code is stable, from the 13th frame after reset (start-up hold) |
 | test_bit, test_phase | output | raw decisions of the ratio search and the frame type, in test mode |
 
 ## Results
