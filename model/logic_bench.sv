@@ -89,15 +89,20 @@ module logic_bench;
         end
     end
 
-    // Start-up hold: the converter tracks, with no trial and no test frame, until the end of
-    // frame HOLD_FRAMES after reset
+    // Start-up hold: until the end of frame HOLD_FRAMES after reset the converter tracks and
+    // samples in the usual cycles, and makes no trial and no test frame
     always @(negedge clk) begin
-        if (rst_n && adc.conversion.holding)
-            check(adc.sample === 1'b1 && adc.track === 1'b1 && adc.comp_en === 1'b0
+        if (rst_n && adc.conversion.holding) begin
+            logic tracking;
+            tracking = adc.conversion.cycle >= 4'd15 || adc.conversion.cycle <= 4'd4;
+            check(adc.sample === tracking && adc.track === tracking && adc.comp_en === 1'b0
                   && adc.fine_en === 1'b0 && adc.share === 1'b0 && valid === 1'b0
+                  && adc.coarse_p === 5'b10000 && adc.coarse_n === 5'b01111
                   && !adc.conversion.testing && test_bit === 1'b0 && test_phase === 1'b0,
-                  $sformatf("converter active in the start-up hold, cycle %0d",
+                  $sformatf("start-up hold: sample %b, track %b, comp_en %b, coarse %b %b in cycle %0d",
+                            adc.sample, adc.track, adc.comp_en, adc.coarse_p, adc.coarse_n,
                             adc.conversion.cycle));
+        end
     end
 
     // Releases reset and counts the clock edges to the first valid: the first frame after

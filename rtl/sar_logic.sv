@@ -9,8 +9,8 @@
 // In test mode every frame measures the reference ratio instead: the P side steps between its
 // coarse LSB and its whole fine array, and a 5-bit search on the N fine array nulls the result.
 // Frames alternate between the two directions of that step (type A and type B).
-// After reset the converter tracks for HOLD_FRAMES frames, with no trials and valid low, while
-// the reference settles from power-up; conversions and test frames start after that.
+// After reset the converter runs HOLD_FRAMES frames with no trials and valid low, while the
+// reference settles from power-up; conversions and test frames start after that.
 `timescale 1ns / 1ps
 
 module sar_logic (
@@ -38,7 +38,9 @@ module sar_logic (
     localparam logic [3:0] LAST_TRIAL = 4'd14;
     localparam logic [9:0] START = 10'b10_0000_0000;
 
-    // Start-up hold: 12 frames (3 us) cover the 2 us reference start-up and its settling
+    // Start-up hold: 12 frames (3 us) cover the 2 us reference start-up and its settling. The
+    // hold frames still track and sample as usual, so that the bootstrap capacitors, which
+    // charge only while their switches are off, are charged for the first conversion.
     localparam logic [3:0] HOLD_FRAMES = 4'd12;
 
     // Test frame: P step in cycle 6, null search in cycles 8 to 12
@@ -56,7 +58,7 @@ module sar_logic (
     logic [9:0] trial_next;
 
     logic [3:0] held;        // frames of the start-up hold that have ended
-    logic       holding;     // this frame tracks and converts nothing
+    logic       holding;     // this frame samples but makes no trial
     logic       hold_next;   // the next frame holds too, valid in the last cycle of a frame
     logic       testing_next;
 
@@ -109,7 +111,7 @@ module sar_logic (
             valid   <= 1'b0;
         end else begin
             cycle   <= cycle + 4'd1;
-            sample  <= tracking_next || holding;
+            sample  <= tracking_next;
             valid   <= !testing && !holding && (cycle == LAST_TRIAL);
 
             if (cycle == LAST_TRIAL) begin
@@ -123,7 +125,7 @@ module sar_logic (
                 share   <= 1'b0;
                 comp_en <= (cycle >= FIRST_NULL - 4'd1) && (cycle < LAST_NULL);
             end else begin
-                track   <= tracking_next || holding;
+                track   <= tracking_next;
                 fine_en <= !holding && (cycle >= LAST_COARSE) && (cycle < LAST_TRIAL);
                 share   <= !holding && (cycle >= LAST_COARSE) && (cycle < LAST_TRIAL);
                 comp_en <= !holding && (cycle >= LAST_TRACK) && (cycle < LAST_TRIAL);
