@@ -15,6 +15,7 @@
 .param supply_ramp=100n
 .param trst=100n
 .param thold={12*tframe}
+.csparam hold_frames=12
 
 * One input whose fine code is 31, where a span error shows most: code 543
 .param vd0={543.5*lsb-0.8}
@@ -27,9 +28,11 @@ vinn_src vinn_src 0 {vcmi-vd0/2}
 let run_end = hold_time + 150n + 3*250n
 tran 200p $&run_end
 
-* Valid must stay low through the start-up hold, up to the first conversion's sampling
+* The hold frames sample too, so the first conversion samples at the 13th fall of sample.
+* Valid must stay low through the hold, up to that instant.
 let half = supply/2
-meas tran tfirst when v(xdut.sample)=$&half fall=1
+let first_fall = hold_frames + 1
+meas tran tfirst when v(xdut.sample)=$&half fall=$&first_fall
 meas tran valid_in_hold_v max v(valid) from=0 to=$&tfirst
 
 * Three frames after the hold, scored as in the ramp bench, with the fine span at each
@@ -37,7 +40,8 @@ echo "* frame input_v code valid" > ramp_samples.txt
 let vdiff = v(vinp) - v(vinn)
 let fine_span = v(xdut.vfp) - v(xdut.vfn)
 foreach frame 1 2 3
-  meas tran tsample$frame when v(xdut.sample)=$&half fall=$frame
+  let falls = hold_frames + $frame
+  meas tran tsample$frame when v(xdut.sample)=$&half fall=$&falls
   let sampled = tsample$frame
   meas tran vin$frame find vdiff at=$&sampled
   let tread = sampled + 10*15.625e-9 + 7.8e-9
