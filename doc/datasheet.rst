@@ -75,7 +75,8 @@ is within its range. The hold follows from the reference_startup row, which puts
 of the reference within 2% of its final value by 2 us after the supply ramp, and from the fine
 span, which was within 0.05% by 1.85 us at every corner in the same bench
 (doc/notes/startup-hold.md). The first sampling instant comes 3.08 us after reset, over 1 us
-past the row's limit.
+past the row's limit. In ``make powerup`` at ss_cold, with reset released as the supply
+arrived, the first code with valid high was exact (runs/powerup/results.txt, E).
 
 .. list-table::
    :header-rows: 1
