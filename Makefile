@@ -98,7 +98,8 @@ CROSSING_BENCHES := startup ratio refbuf comparator comparator_noise fine_settle
 JOBS ?= 4
 crossings: all
 	@mkdir -p build/crossings
-	@{ for bench in $(CROSSING_BENCHES); do \
+	@{ echo "# commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches rtl signoff || echo ', with local changes')"; \
+	  for bench in $(CROSSING_BENCHES); do \
 	    echo "$$ signoff sim runs/crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS)"; \
 	    signoff sim runs/crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) \
 	      -j $(JOBS) --out build/crossings/$$bench 2>&1 | grep -v '^Not a sign-off' || true; \
