@@ -22,6 +22,8 @@ namespace eval model {
     variable offset_span 2.0m
     variable latch_frame 3
     variable fine_trials {6 7 8 9 10}
+    variable charge_points 40
+    variable charge_step 0.01
     variable lsb [expr {1.6 / 1024}]
 }
 
@@ -350,6 +352,29 @@ proc model::span_errors {figures bench} {
     return $result
 }
 
+# Comparator charge beyond its small-signal slope, keyed as the model's parameters in C. Each
+# point must stay within three times the linear charge at its level, which a charge in the
+# wrong unit or a drifting integral would not.
+proc model::input_charges {figures bench} {
+    variable charge_points
+    variable charge_step
+    set slope [model::figure $figures input_slope_ff $bench]
+    if {$slope <= 0.0} {
+        error "the $bench run gives a small-signal slope of $slope fF"
+    }
+    set result [dict create]
+    for {set k 1} {$k <= $charge_points} {incr k} {
+        set value [model::figure $figures input_charge_$k $bench]
+        set limit [expr {3.0 * $slope * $k * $charge_step}]
+        if {abs($value) > $limit} {
+            error "input_charge_$k of the $bench run is $value fC, more than three times\
+                   the linear [format %.3g [expr {$limit / 3.0}]] fC"
+        }
+        dict set result input_charge_$k [expr {1e-15 * $value}]
+    }
+    return $result
+}
+
 # Offsets in V with the spread of the sampled trip points about the nominal one:
 # {sigma high low}, high and low being the nominal offset plus and minus three sigma
 proc model::offset_bounds {nominal sampled} {
@@ -528,6 +553,7 @@ proc model::main {} {
         lappend queued [model::prepare offset_seed$seed benches/comparator_offset.sp $sampled {} \
                             $shortened]
     }
+    lappend queued [model::prepare comparator_charge benches/comparator_charge.sp $header]
     lappend queued [model::prepare sampling benches/sampling.sp $header [list $standard_cells]]
     set queue [model::start_queue $queued]
     if {[catch {model::after_queue $queue $queued $header $temperature $standard_cells $start} \
@@ -613,7 +639,7 @@ proc model::after_queue {queue queued header temperature standard_cells start} {
         set name [file tail $directory]
         set message [expr {$directory in $stopped ? "ngspice stopped" : ""}]
         set queued_figures($name) [model::finish $name $directory $message]
-        if {$name eq "sampling"} {
+        if {$name in {sampling comparator_charge}} {
             continue
         }
         set point [expr {1e-3 * [trip::point \
@@ -628,13 +654,16 @@ proc model::after_queue {queue queued header temperature standard_cells start} {
     set fine_shift [model::figure $queued_figures(sampling) fine_shift_lsb sampling]
     set sampled_coarse_gain [model::figure $queued_figures(sampling) attenuation sampling]
     set sampled_fine_gain [model::figure $queued_figures(sampling) fine_attenuation sampling]
+    set input_charges [model::input_charges $queued_figures(comparator_charge) comparator_charge]
+    set input_slope [model::figure $queued_figures(comparator_charge) input_slope_ff \
+                         comparator_charge]
 
     # Parameters shared by every model run. The model decides 1 when top_p - top_n is above
     # offset_v, and the offset bench's trip point is that same top-plate difference.
     set common [dict merge [dict create \
         vrefp $reference(vrefp) vrefn $reference(vrefn) vfm $reference(vfm) \
         vcm $reference(vcm) temp $temperature fine_shift_lsb $fine_shift seed $model_seed] \
-        $span_errors]
+        $span_errors $input_charges]
     foreach side {p n} {
         set extra($side) [expr {[model::wiring_estimate $side] + $input_capacitance}]
     }
@@ -809,6 +838,9 @@ proc model::after_queue {queue queued header temperature standard_cells start} {
         puts "$name = [format %.3e [dict get $span_errors $name]]"
     }
     puts "fine_shift_lsb = [format %.4f $fine_shift]"
+    puts "input_slope_ff = [format %.2f $input_slope]"
+    set excess [dict get $input_charges input_charge_12]
+    puts "input_charge_120mv_fc = [format %.3f [expr {1e15 * $excess}]]"
     puts "unit_ff = [format %.3f [expr {1e15 * [dict get $nominal unit_p]}]]"
     puts "top_ff = [format %.1f [expr {1e15 * ([dict get $nominal array_top_p] + $extra(p))}]]"
 }

@@ -4,7 +4,9 @@
 // trials of a conversion (share high) the two coarse terminations are tied to one floating shared_level,
 // which is solved together with both top plates. The comparator adds its offset, a seeded
 // Gaussian noise, and in the fine trials the span error of the scaled reference and the shift
-// between coarse and fine trials that the circuit leaves. The parameters come from a file named
+// between coarse and fine trials that the circuit leaves. The comparator inputs take a charge
+// beyond their small-signal capacitance at large top-plate differences, given as a table every
+// 10 mV, and the top plates are solved with it by a short fixed-point iteration. The parameters come from a file named
 // by +params=, one "name value" line each in volts, farads, degrees Celsius or LSB, all of them
 // required. With +latches=FILE every latch writes "trial difference attenuation", the
 // top-plate difference with the shift but before offset and noise, and the trial's attenuation.
@@ -35,6 +37,8 @@ module sar_analog (
     localparam int TRIALS = 10;
     localparam int P = 0;
     localparam int N = 1;
+    localparam int CHARGE_POINTS = 40;
+    localparam real CHARGE_STEP = 0.01;
 
     // Parameters of the corner
     real vrefp, vrefn, vfp, vfn, vfm, vcm, temp_c;
@@ -43,6 +47,7 @@ module sar_analog (
     real cap [2][GROUPS];                   // each group's capacitance to its top plate
     real termination_bottom_cap [2];        // coarse termination's bottom plate to ground
     real top_cap [2];                       // top plate to ground: wiring and comparator input
+    real input_charge [1:CHARGE_POINTS];    // comparator charge beyond top_cap, P less N
     integer seed;
     integer ktc;
 
@@ -100,6 +105,11 @@ module sar_analog (
                 span_error[k] = value;
                 found = 1'b1;
             end
+        for (int k = 1; k <= CHARGE_POINTS; k++)
+            if (name == $sformatf("input_charge_%0d", k)) begin
+                input_charge[k] = value;
+                found = 1'b1;
+            end
         if (!found) begin
             if (name == "vrefp") vrefp = value;
             else if (name == "vrefn") vrefn = value;
@@ -118,8 +128,9 @@ module sar_analog (
     endfunction
 
     // 12 group capacitances, the termination's bottom capacitance and the top capacitance of
-    // each side, five span errors and 12 scalars
-    localparam int PARAMETER_COUNT = 2 * (GROUPS + 2) + (TRIALS - FIRST_FINE_TRIAL + 1) + 12;
+    // each side, five span errors, the input charge table and 12 scalars
+    localparam int PARAMETER_COUNT = 2 * (GROUPS + 2) + (TRIALS - FIRST_FINE_TRIAL + 1)
+                                     + CHARGE_POINTS + 12;
 
     task automatic load_parameters();
         string path, line, name;
@@ -233,8 +244,35 @@ module sar_analog (
         top_n = held[N] ? vcm : known[N] / whole[N];
     endtask
 
+    // Comparator charge beyond the linear top_cap for a top-plate difference, interpolated in
+    // the table and odd in the difference. Past the last point it follows the last segment.
+    function automatic real excess_charge(real difference);
+        real position, low, high;
+        int k;
+        position = (difference < 0.0 ? -difference : difference) / CHARGE_STEP;
+        k = $rtoi(position);
+        if (k >= CHARGE_POINTS)
+            k = CHARGE_POINTS - 1;
+        low = k == 0 ? 0.0 : input_charge[k];
+        high = input_charge[k + 1];
+        return (difference < 0.0 ? -1.0 : 1.0) * (low + (high - low) * (position - k));
+    endfunction
+
+    // Top plates with the comparator's excess charge, half of it taken from each side. The
+    // excess moves the difference by about its own slope over the side's capacitance, a few
+    // percent, so the iteration settles within a few steps.
     task automatic balance();
-        share_charges(top_charge[P], top_charge[N], shared_charge, top[P], top[N], shared_voltage);
+        real excess, next;
+        excess = 0.0;
+        for (int step = 0; step < 50; step++) begin
+            share_charges(top_charge[P] - excess / 2.0, top_charge[N] + excess / 2.0,
+                          shared_charge, top[P], top[N], shared_voltage);
+            next = excess_charge(top[P] - top[N]);
+            if ((next - excess < 0.0 ? excess - next : next - excess) <= 1.0e-22)
+                return;
+            excess = next;
+        end
+        $fatal(1, "Error: the top plates did not settle with the comparator's input charge");
     endtask
 
     // Top-plate difference for a differential input one volt higher, from the same charges
