@@ -176,4 +176,109 @@ test model-7.8 {a short frame is refused} -body {
     model::top_difference {0.1 0.2} {{0.1 0.5} {0.2 0.5}}
 } -returnCodes error -result {top-plate differences need ten trials from each side}
 
+# Comparator input charge
+proc charge_figures {slope values} {
+    set figures [dict create input_slope_ff $slope]
+    set k 1
+    foreach value $values {
+        dict set figures input_charge_$k $value
+        incr k
+    }
+    return $figures
+}
+proc charge_table {step} {
+    lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
+                    28 29 30 31 32 33 34 35 36 37 38 39 40} 1 end] {expr {$step * $k}}
+}
+
+test model-8.1 {the table goes over in C under the model's names} -body {
+    set result [model::input_charges [charge_figures 55.0 [charge_table 0.05]] comparator_charge]
+    list [dict size $result] [format %.3e [dict get $result input_charge_1]] \
+        [format %.3e [dict get $result input_charge_40]]
+} -result {40 5.000e-17 2.000e-15}
+test model-8.2 {negative points stay negative} -body {
+    set result [model::input_charges [charge_figures 55.0 [charge_table -0.05]] comparator_charge]
+    format %.3e [dict get $result input_charge_12]
+} -result -6.000e-16
+test model-8.3 {a missing point names the run} -body {
+    model::input_charges [charge_figures 55.0 [lrange [charge_table 0.05] 0 end-1]] \
+        comparator_charge
+} -returnCodes error -result {the comparator_charge run printed no input_charge_40}
+test model-8.4 {no slope, no table} -body {
+    model::input_charges [charge_figures 0 [charge_table 0.05]] comparator_charge
+} -returnCodes error -result {the comparator_charge run gives a small-signal slope of 0 fF}
+test model-8.5 {a charge far above the linear one is refused} -body {
+    model::input_charges [charge_figures 55.0 [lreplace [charge_table 0.05] 11 11 2120]] \
+        comparator_charge
+} -returnCodes error -result {input_charge_12 of the comparator_charge run is 2120 fC, more than three times the linear 6.6 fC}
+
+# The compiled model with an input charge table. A table linear in the difference, Cx times
+# it, takes Cx (v_p - v_n) / 2 from each side, so the top-plate difference must equal that of
+# a model with Cx more on each top plate.
+set model_vvp [file join [makeDirectory model_build] model.vvp]
+set compiled [expr {![catch {
+    exec iverilog -g2012 -I [file join $root model] -o $model_vvp \
+        [file join $root rtl sar_logic.sv] [file join $root model sar_analog.sv] \
+        [file join $root model hingeref_sar_model.sv] [file join $root model model_bench.sv]
+}]}]
+
+proc model_params {name changes} {
+    global cases
+    set lines {}
+    foreach line [split [string trim [model::read_text [file join $cases model_ideal.params]]] \n] {
+        set key [lindex $line 0]
+        if {[dict exists $changes $key]} {
+            set value [dict get $changes $key]
+            if {$value eq "drop"} {
+                continue
+            }
+            set line "$key $value"
+        }
+        lappend lines $line
+    }
+    return [makeFile [join $lines \n] $name.params]
+}
+proc model_latches {params} {
+    global model_vvp compiled
+    if {!$compiled} {
+        error "the model did not compile"
+    }
+    set inputs [makeFile "-0.45\n0.31\n-0.2664\n" model_inputs.txt]
+    set output [makeDirectory model_output]
+    set latches [file join $output latches.txt]
+    try {
+        exec vvp -n $model_vvp +params=$params +inputs=$inputs +codes=[file join $output codes.txt] \
+            +latches=$latches
+        return [lmap line [split [string trim [model::read_text $latches]] \n] {lindex $line 1}]
+    } finally {
+        removeDirectory model_output
+    }
+}
+proc linear_table {capacitance} {
+    set changes [dict create]
+    for {set k 1} {$k <= 40} {incr k} {
+        dict set changes input_charge_$k [expr {$capacitance * 0.01 * $k}]
+    }
+    return $changes
+}
+
+test model-9.1 {a linear table acts as that capacitance on each top plate} -body {
+    set table [model_latches [model_params table [linear_table 40e-15]]]
+    set wider [model_latches [model_params wider {ctop_p 2.4e-13 ctop_n 2.4e-13}]]
+    set plain [model_latches [model_params plain {}]]
+    set largest 0.0
+    set moved 0.0
+    foreach a $table b $wider c $plain {
+        set largest [expr {max($largest, abs($a - $b))}]
+        set moved [expr {max($moved, abs($a - $c))}]
+    }
+    list [llength $table] [expr {$largest < 1e-9}] [expr {$moved > 1e-3}]
+} -result {40 1 1}
+test model-9.2 {a table that takes more charge than the plates hold does not settle} -body {
+    model_latches [model_params unsettled [linear_table -6e-12]]
+} -returnCodes error -match glob -result {*did not settle with the comparator's input charge*}
+test model-9.3 {a table cut short is refused} -body {
+    model_latches [model_params short {input_charge_40 drop}]
+} -returnCodes error -match glob -result {*model parameters in *expected*}
+
 cleanupTests
