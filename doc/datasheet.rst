@@ -399,9 +399,10 @@ sigma from the ratio deck and 16 fixed-seed samples of it, every group's capacit
 extracted array with one fixed-seed draw of the kit's cap_cmim mismatch, the comparator's trip
 point and its spread from the offset bench, nominal and on 16 fixed seeds, the noise from its
 bench, the signed span error at each fine latch instant from the fine_settle deck, and the two
-attenuations and the coarse-against-fine shift from the sampling deck. The model applies each
-error where the circuit has it: the span error only in the fine trials, through the charges,
-and no residue in the coarse trials, where the fine plates rest on vfm. SNDR and SFDR are the
+attenuations and the coarse-against-fine shift from the sampling deck. The comparator's input
+charge beyond its small-signal capacitance comes from the comparator_charge deck. The model
+applies each error where the circuit has it: the span error only in the fine trials, through
+the charges, and no residue in the coarse trials, where the fine plates rest on vfm. SNDR and SFDR are the
 lowest of four sines with the ratio and the comparator offset each at a 3-sigma bound. The DNL
 comes from a search of every code edge at both offset bounds, and the larger is kept
 (``doc/notes/model.md``). The six inputs of the agreement row are converted by the transistors
@@ -413,10 +414,10 @@ Rows not met
 Bold figures miss their limit. Each row that is missed stands in ``signoff/pending`` with its
 best figures.
 
-* Top-plate agreement (the project's own ``top_agreement`` row, at most 0.1 LSB): at the first
-  trial of one conversion, where the top plates are 0.12 V apart, the transistors read about
-  0.74 mV below the model, 1.05 LSB at the input, while the trials near a decision agree within
-  0.04 LSB. The charge that the model misses at large swings has not been run down.
+* Top-plate agreement (the project's own ``top_agreement`` row, at most 0.1 LSB): met at tt with
+  0.0385 LSB, once the model carried the charge that the comparator's first preamplifier takes
+  at large top-plate differences (``doc/notes/comparator-input-charge.md``). The other corners
+  have not been run with it yet.
 
 Plots
 -----

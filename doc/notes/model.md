@@ -12,6 +12,7 @@ The `model` bench (`benches/model.tcl`) runs the real-number model of the conver
 | cp16 .. fnt | `benches/model_array.sp`, AC current into each group's bottom plate with the top plates driven |
 | bcpt, bcnt | `benches/model_array.sp`, AC current of each coarse termination's own source less what reaches the top plate |
 | ctop_p, ctop_n | the array's top plate to ground (extracted parasitic and the open top switch), plus the 150 fF wiring estimate read from `spice/hingeref_sar.spice`, plus the comparator's input capacitance (input_ff of `benches/comparator_noise.sp`) |
+| input_charge_1 .. input_charge_40 | `benches/comparator_charge.sp`, the charge that the comparator inputs and the open top switches take beyond their small-signal slope, P less N, at every 10 mV of top-plate difference up to 0.4 V |
 | offset_v | trip point of `benches/comparator_offset.sp` on the nominal header for the agreement runs, and that trip point plus or minus three sigma of the trip points of seeds 1 to 16 for the record |
 | noise_v | input_uv of `benches/comparator_noise.sp`, the root-sum of both phases |
 | span_error_6 .. span_error_10 | the same figures of `benches/fine_settle.sp`, the relative span error (vfp - vfn) / vf_settled - 1 at each fine latch instant |
@@ -25,6 +26,8 @@ The model decides 1 when top_p - top_n - offset_v is positive. The offset bench 
 Every group of both arrays is driven in every cycle, so each top plate is its charge plus the driven groups' C V, over the side's whole capacitance. While fine_en is low (tracking and the coarse trials) every fine group sits on vfm. In the fine trials of a conversion frame (share high) the two coarse terminations leave vrefn and vrefp and are tied to one floating node. Its charge is taken at that instant from both terminations and their bottom-plate capacitance, and the node is then solved together with both top plates. The node enters each top plate linearly, so putting the two top-plate expressions into the node's charge gives its voltage in one step and no iteration is needed. A test frame keeps fine_en high and share low, and the fine groups sit on vfp or vfn from their lines.
 
 In fine trial k the fine groups of both sides sit at vfm plus or minus half of (vfp - vfn)(1 + span_error_k), so the span error reaches the top plates with the code weight and sign of that trial, (f - 16) e fine steps. The coarse trials see no span error, since the fine plates rest on vfm there. The fine trials also see fine_shift_lsb, added to the top-plate difference through the fine-trial attenuation. It has the sign of the sampling bench's trial errors (top plate over attenuation less the ideal DAC level less the input), so a positive shift raises the fine trials' top-plate difference.
+
+The comparator inputs take more charge than ctop says once the top plates are far apart (comparator-input-charge.md). The model interpolates the input_charge table, odd in the difference and along its last segment past 0.4 V, takes half of that excess from each top plate, and solves the top plates again until the excess changes by less than 1e-22 C. At tt the excess moves the difference by at most 3% of its own change, so a few steps do. The table is measured beyond the small-signal slope, so it has no slope at balance and the attenuations below stay those of the linear charges.
 
 The attenuation is worked out from the same charges: the top-plate difference is solved again with the top-plate charges that an input 1 V higher would have left, and in the fine trials also with the shared node's charge that this input would have left at the last coarse trial. With both sides' arrays equal, the shared node moves only with the common mode, and the fine-trial attenuation equals the coarse-trial one. Only a mismatch between the two terminations separates them.
 
@@ -57,6 +60,8 @@ boundary_step is the step that the comparator offset leaves at every coarse boun
 With every group driven in every trial, an input change moves the shared node by nothing: the charge that the node takes at the last coarse trial carries exactly the top plates' own input share, so the fine-trial attenuation equals the coarse-trial one for any array, mismatched or not. A model run with the P termination 10% large and its bottom capacitance at 10 fF gave 0.4623938886 in both (tests/cases/model_ideal.params so altered, not committed), and the row reads 0 to rounding. It fails only if a group floats again in one kind of trial. What the transistors do beyond linear charge sharing (junctions of the three-stated switch, drivers not settled) shows in the sampling bench's two attenuations, which the bench prints beside the model's as sampling_coarse_attenuation, sampling_fine_attenuation and the step they give, sampling_boundary_step_lsb, and in fine_shift_lsb, which the model carries.
 
 top_agreement compares the top-plate difference of the transistors and of the model at the ten latch instants of frame 3 of the ramp (code 341, whose bits alternate, so every trial moves the top plates both ways). The model bench adds a .save of both top plates and the clock to its copy of `benches/ramp.sp` and reads top_p - top_n at each falling clock edge after that frame's sample falls. The model converts the same sampled input without noise or kT/C, which the transient run lacks. Each difference is divided by the model's attenuation of that trial and given in LSB. Its limit of 0.1 LSB comes from the error budget: the DNL goal is 0.5 LSB, of which the capacitor draw takes about 0.3 LSB and the ratio and residue about 0.1 LSB (Figures below), so a model that may be off by more than 0.1 LSB at the latch could hide a miss of that goal. A wrong decision in the transistors shows here as a difference of at least half a trial's weight.
+
+The row first read 1.05 LSB at tt, all of it in trial 1 (0.119 V across the top plates) and 0.13 LSB in trial 2. The comparator's first preamplifier takes more charge at such differences than its small-signal input capacitance says, and the model missed it (comparator-input-charge.md). With the input_charge table the row reads 0.0385 LSB at tt, and trial 1 agrees within 0.001 LSB (runs/attempts/top_agreement-1.md).
 
 ## Figures
 
@@ -92,6 +97,8 @@ Note that the 16 fixed seeds give a ratio sigma near 0.05%, while 64 seeds of th
 
 The bench prints its own times. At tt it took 825 s on one core, 215 s of block runs (fine_settle about 145 s and comparator_offset about 60 s, from the times of their logs), 556 s of ramp and 54 s of model. ss_hot and ff_hot ran at the same time and ss_cold alone, all beside other work on the machine, and took 1040 to 1090 s, of which the ramp took 713 to 739 s. The same tt run on commit 1e19967 (`--out build/run-model-tt-head`) gave the same figures to the last digit in 981 s, with 668 s of ramp. The bench's `minutes` is 25 for that reason.
 
+The comparator_charge deck added for the input charge takes about 8 s at tt and runs in the queue. The tt run of commit 7117e88 took 2245 s, 543 s of block runs, 1340 s of ramp and 362 s of model, while other benches kept the machine at a load average near 6.
+
 ## Planted fault on the model's parameters
 
 The planted fault `tests/faults/ladder_fine_tap.patch` takes vfp from tap 14 of ladder_fine instead of tap 13. The sign-off catches it on the short ratio bench at every corner, and it moves the model's figures too. The model bench was run once at tt on a copy of commit 79d4a95 with the patch applied (`make netlists logic model layout`, then `signoff sim signoff/hingeref_sar.toml model --corner tt -j 1 --out build/run-model-fault`):
@@ -123,4 +130,21 @@ The circuit that parks the fine arrays on vfm (branch circuit at ded0bef, not ye
 
 The step that the offset bound of 1111.5 uV leaves at a coarse boundary is 0.0020 LSB through the sampling bench's two attenuations (transistors). Through the model's own attenuations it is 0 to rounding, for the reason given under the rows above.
 
-The bench stopped after the ramp on a name clash in model.tcl (the queued runs' figures and the ratio's figures shared one variable), and a vvp pipe opened for reading with its output sent to a file. Both are mended. The model part was then run on the same folder's block and ramp results without simulating again (a replay that reads each run's log, 162 s, build/replay-tt.log). From the model, at tt: sndr_db 59.13 (lowest of four at ratio high and offset high), sfdr_db 73.56, dnl_lsb 0.343 at code 255, inl_lsb 0.258, code_difference_lsb 0, boundary_step_lsb 0.0000 (both attenuations 0.44918). top_difference_lsb is 1.05 LSB at trial 1 against the 0.1 LSB limit. Trials 3 to 10 agree within 0.04 LSB, trial 2 is 0.13 LSB off, and trial 1, with 0.119 V across the top plates, reads 0.737 mV lower on transistors than in the model, which points at a charge that the model does not carry at large top-plate swings (junction capacitance, or a top plate not settled at the first latch). The row is unmet at tt, and the other corners have not been run.
+The bench stopped after the ramp on a name clash in model.tcl (the queued runs' figures and the ratio's figures shared one variable), and a vvp pipe opened for reading with its output sent to a file. Both are mended. The model part was then run on the same folder's block and ramp results without simulating again (a replay that reads each run's log, 162 s, build/replay-tt.log). From the model, at tt: sndr_db 59.13 (lowest of four at ratio high and offset high), sfdr_db 73.56, dnl_lsb 0.343 at code 255, inl_lsb 0.258, code_difference_lsb 0, boundary_step_lsb 0.0000 (both attenuations 0.44918). top_difference_lsb is 1.05 LSB at trial 1 against the 0.1 LSB limit. Trials 3 to 10 agree within 0.04 LSB, trial 2 is 0.13 LSB off, and trial 1, with 0.119 V across the top plates, reads 0.737 mV lower on transistors than in the model, which points at a charge that the model does not carry at large top-plate swings (junction capacitance, or a top plate not settled at the first latch). The row was unmet at tt until the model carried the comparator's input charge (next section).
+
+## Run with the comparator's input charge at tt
+
+The model bench was run at tt on commit 7117e88, the circuit of 9717b2c with the input_charge table in the model: `signoff sim signoff/hingeref_sar.toml model --corner tt -j 1 --out build/model-tt`. From the model on the corner's block runs (schematic cells, extracted array):
+
+| Figure at tt | Value |
+|---|---|
+| sndr_db, lowest of four | 59.36 |
+| sfdr_db | 73.78 |
+| dnl_lsb, inl_lsb | 0.343 at code 255, 0.259 |
+| code_difference_lsb | 0 |
+| top_difference_lsb | 0.0385 at trial 7 |
+| boundary_step_lsb | 0 (both attenuations 0.44918) |
+| offset_uv, offset_sigma_uv | -34.0, 234.1 |
+| input_slope_ff, input_charge_120mv_fc | 55.22, 2.120 |
+
+The sampling bench's attenuations (transistors) are 0.45646 and 0.45588, and the offset bound of 736.4 uV leaves 0.0013 LSB through them. The offset sigma is lower than in the replay above because the comparator has its larger latch and second preamplifier here.
