@@ -259,17 +259,40 @@ module sar_analog (
     endfunction
 
     // Top plates with the comparator's excess charge, half of it taken from each side. The
-    // excess moves the difference by about its own slope over the side's capacitance, a few
-    // percent, so the iteration settles within a few steps.
+    // plates and the shared level are linear in the excess, with slopes that depend only on
+    // which plates are held and whether the node is shared, so each set of slopes is solved
+    // once. The excess is then found on that line alone. It moves the difference by a few
+    // percent of its own change, so the search settles in a few steps.
+    real excess_slope [8][3];
+    logic excess_slope_known [8] = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
+
     task automatic balance();
-        real excess, next;
-        excess = 0.0;
+        real start, excess, next, probe_p, probe_n, probe_s;
+        int mode;
+        share_charges(top_charge[P], top_charge[N], shared_charge, top[P], top[N],
+                      shared_voltage);
+        start = top[P] - top[N];
+        excess = excess_charge(start);
+        if (excess == 0.0)
+            return;
+        mode = {held[P], held[N], shared};
+        if (!excess_slope_known[mode]) begin
+            share_charges(top_charge[P] - 0.5e-15, top_charge[N] + 0.5e-15, shared_charge,
+                          probe_p, probe_n, probe_s);
+            excess_slope[mode][0] = (probe_p - top[P]) / 1.0e-15;
+            excess_slope[mode][1] = (probe_n - top[N]) / 1.0e-15;
+            excess_slope[mode][2] = (probe_s - shared_voltage) / 1.0e-15;
+            excess_slope_known[mode] = 1'b1;
+        end
         for (int step = 0; step < 50; step++) begin
-            share_charges(top_charge[P] - excess / 2.0, top_charge[N] + excess / 2.0,
-                          shared_charge, top[P], top[N], shared_voltage);
-            next = excess_charge(top[P] - top[N]);
-            if ((next - excess < 0.0 ? excess - next : next - excess) <= 1.0e-22)
+            next = excess_charge(start + (excess_slope[mode][0] - excess_slope[mode][1])
+                                 * excess);
+            if ((next - excess < 0.0 ? excess - next : next - excess) <= 1.0e-24) begin
+                top[P] += excess_slope[mode][0] * next;
+                top[N] += excess_slope[mode][1] * next;
+                shared_voltage += excess_slope[mode][2] * next;
                 return;
+            end
             excess = next;
         end
         $fatal(1, "Error: the top plates did not settle with the comparator's input charge");

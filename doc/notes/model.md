@@ -27,7 +27,7 @@ Every group of both arrays is driven in every cycle, so each top plate is its ch
 
 In fine trial k the fine groups of both sides sit at vfm plus or minus half of (vfp - vfn)(1 + span_error_k), so the span error reaches the top plates with the code weight and sign of that trial, (f - 16) e fine steps. The coarse trials see no span error, since the fine plates rest on vfm there. The fine trials also see fine_shift_lsb, added to the top-plate difference through the fine-trial attenuation. It has the sign of the sampling bench's trial errors (top plate over attenuation less the ideal DAC level less the input), so a positive shift raises the fine trials' top-plate difference.
 
-The comparator inputs take more charge than ctop says once the top plates are far apart (comparator-input-charge.md). The model interpolates the input_charge table, odd in the difference and along its last segment past 0.4 V, takes half of that excess from each top plate, and solves the top plates again until the excess changes by less than 1e-22 C. At tt the excess moves the difference by at most 3% of its own change, so a few steps do. The table is measured beyond the small-signal slope, so it has no slope at balance and the attenuations below stay those of the linear charges.
+The comparator inputs take more charge than ctop says once the top plates are far apart (comparator-input-charge.md). The model interpolates the input_charge table, odd in the difference and along its last segment past 0.4 V, takes half of that excess from each top plate, and finds the excess that agrees with the difference it leaves. The plates and the shared node are linear in the excess, so their slopes are solved once for each state of the held plates and the shared node, and the search runs on that line alone. At tt the excess moves the difference by at most 3% of its own change, so a few steps do. A first version solved the whole array again in every step, and doubled the edge search (185 s of processor time against 96 s on the tt run's edges_high_high.params, build/timing, not committed). With the slopes it takes 95.5 s and gives the same edges to the last digit and the same latch differences within 1e-11 V. The table is measured beyond the small-signal slope, so it has no slope at balance and the attenuations below stay those of the linear charges.
 
 The attenuation is worked out from the same charges: the top-plate difference is solved again with the top-plate charges that an input 1 V higher would have left, and in the fine trials also with the shared node's charge that this input would have left at the last coarse trial. With both sides' arrays equal, the shared node moves only with the common mode, and the fine-trial attenuation equals the coarse-trial one. Only a mismatch between the two terminations separates them.
 
@@ -97,7 +97,7 @@ Note that the 16 fixed seeds give a ratio sigma near 0.05%, while 64 seeds of th
 
 The bench prints its own times. At tt it took 825 s on one core, 215 s of block runs (fine_settle about 145 s and comparator_offset about 60 s, from the times of their logs), 556 s of ramp and 54 s of model. ss_hot and ff_hot ran at the same time and ss_cold alone, all beside other work on the machine, and took 1040 to 1090 s, of which the ramp took 713 to 739 s. The same tt run on commit 1e19967 (`--out build/run-model-tt-head`) gave the same figures to the last digit in 981 s, with 668 s of ramp. The bench's `minutes` is 25 for that reason.
 
-The comparator_charge deck added for the input charge takes about 8 s at tt and runs in the queue. The tt run of commit 7117e88 took 2245 s, 543 s of block runs, 1340 s of ramp and 362 s of model, while other benches kept the machine at a load average near 6.
+The comparator_charge deck added for the input charge takes about 8 s at tt and runs in the queue. The tt run of commit 7117e88 took 2245 s, 543 s of block runs, 1340 s of ramp and 362 s of model, and the ss_cold run 2264 s (658, 1236 and 370 s), while other benches kept the machine at a load average of 4 to 8. Their model part still had the slower search of the input charge described above.
 
 ## Planted fault on the model's parameters
 
