@@ -415,9 +415,9 @@ Bold figures miss their limit. Each row that is missed stands in ``signoff/pendi
 best figures.
 
 * Top-plate agreement (the project's own ``top_agreement`` row, at most 0.1 LSB): met at tt with
-  0.0385 LSB, once the model carried the charge that the comparator's first preamplifier takes
-  at large top-plate differences (``doc/notes/comparator-input-charge.md``). The other corners
-  have not been run with it yet.
+  0.0385 LSB and at ss_cold with 0.0339 LSB, once the model carried the charge that the
+  comparator's first preamplifier takes at large top-plate differences
+  (``doc/notes/comparator-input-charge.md``). ss_hot and ff_hot have not been run with it yet.
 
 Plots
 -----

@@ -189,8 +189,8 @@ extracted once it was drawn).
      - serious
      - A continuous comparison: the top-plate difference at each latch instant of one
        transistor conversion against the model's, referred to the input.
-     - Row ``top_agreement`` (at most 0.1 LSB), met at tt with 0.0385 LSB, the other corners
-       not run yet (``signoff/pending``).
+     - Row ``top_agreement`` (at most 0.1 LSB), met with 0.0385 LSB at tt and 0.0339 LSB at
+       ss_cold, ss_hot and ff_hot not run yet (``signoff/pending``).
    * - D4
      - The comparator's residual offset passed its 16 draws with little margin (largest 714 uV
        against 800 uV).

@@ -45,11 +45,11 @@ The fine arrays now rest on vfm outside the fine trials, and the comparator got 
 | ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | 1 | 0 | 0 | `ramp`, E, in the unfinished fresh-clone sign-off run of 4e5914a |
 | comparator residual offset, 16 draws (uV) | ±800, own row | -331 to 447 | | | | `comparator_offset`, E |
 | comparator noise (uV rms) | 200 at ss_hot | 98.6 | 82.5 | 114.0 | 114.9 | `comparator_noise`, E |
-| step at a coarse boundary from the offset at 3 sigma (LSB) | 0.1, own row | 0.000 | | | | `model`, M |
-| top-plate agreement, model against transistors (LSB) | 0.1, own row | 0.0385 | | | | `model`, M and E |
-| SNDR, worst of the four bounds (dB) | 56 | 59.36 | | | | `model`, M |
+| step at a coarse boundary from the offset at 3 sigma (LSB) | 0.1, own row | 0.000 | 0.000 | | | `model`, M |
+| top-plate agreement, model against transistors (LSB) | 0.1, own row | 0.0385 | 0.0339 | | | `model`, M and E |
+| SNDR, worst of the four bounds (dB) | 56 | 59.36 | 59.71 | | | `model`, M |
 
-The model figures at tt come from the model-bench run of commit 7117e88, whose model carries the comparator's input charge at large top-plate differences (doc/notes/comparator-input-charge.md). `make mismatch` on commit ce69169 gives the ratio within -0.103% and +0.089% over 16 samples at every corner (`runs/mismatch/ratio.txt`). The whole sign-off run, with power and test_frame on the new circuits, is the next CI run.
+The model figures at tt and ss_cold come from the model-bench runs of commit 7117e88, whose model carries the comparator's input charge at large top-plate differences (doc/notes/comparator-input-charge.md). `make mismatch` on commit ce69169 gives the ratio within -0.103% and +0.089% over 16 samples at every corner (`runs/mismatch/ratio.txt`). The whole sign-off run, with power and test_frame on the new circuits, is the next CI run.
 
 ### Sign-off run of commit 30b5949 (previous design)
 

@@ -61,7 +61,7 @@ With every group driven in every trial, an input change moves the shared node by
 
 top_agreement compares the top-plate difference of the transistors and of the model at the ten latch instants of frame 3 of the ramp (code 341, whose bits alternate, so every trial moves the top plates both ways). The model bench adds a .save of both top plates and the clock to its copy of `benches/ramp.sp` and reads top_p - top_n at each falling clock edge after that frame's sample falls. The model converts the same sampled input without noise or kT/C, which the transient run lacks. Each difference is divided by the model's attenuation of that trial and given in LSB. Its limit of 0.1 LSB comes from the error budget: the DNL goal is 0.5 LSB, of which the capacitor draw takes about 0.3 LSB and the ratio and residue about 0.1 LSB (Figures below), so a model that may be off by more than 0.1 LSB at the latch could hide a miss of that goal. A wrong decision in the transistors shows here as a difference of at least half a trial's weight.
 
-The row first read 1.05 LSB at tt, all of it in trial 1 (0.119 V across the top plates) and 0.13 LSB in trial 2. The comparator's first preamplifier takes more charge at such differences than its small-signal input capacitance says, and the model missed it (comparator-input-charge.md). With the input_charge table the row reads 0.0385 LSB at tt, and trial 1 agrees within 0.001 LSB (runs/attempts/top_agreement-1.md).
+The row first read 1.05 LSB at tt, all of it in trial 1 (0.119 V across the top plates) and 0.13 LSB in trial 2. The comparator's first preamplifier takes more charge at such differences than its small-signal input capacitance says, and the model missed it (comparator-input-charge.md). With the input_charge table the row reads 0.0385 LSB at tt, where trial 1 agrees within 0.001 LSB, and 0.0339 LSB at ss_cold (runs/attempts/top_agreement-1.md). ss_hot and ff_hot have not been run with it.
 
 ## Figures
 
@@ -132,19 +132,21 @@ The step that the offset bound of 1111.5 uV leaves at a coarse boundary is 0.002
 
 The bench stopped after the ramp on a name clash in model.tcl (the queued runs' figures and the ratio's figures shared one variable), and a vvp pipe opened for reading with its output sent to a file. Both are mended. The model part was then run on the same folder's block and ramp results without simulating again (a replay that reads each run's log, 162 s, build/replay-tt.log). From the model, at tt: sndr_db 59.13 (lowest of four at ratio high and offset high), sfdr_db 73.56, dnl_lsb 0.343 at code 255, inl_lsb 0.258, code_difference_lsb 0, boundary_step_lsb 0.0000 (both attenuations 0.44918). top_difference_lsb is 1.05 LSB at trial 1 against the 0.1 LSB limit. Trials 3 to 10 agree within 0.04 LSB, trial 2 is 0.13 LSB off, and trial 1, with 0.119 V across the top plates, reads 0.737 mV lower on transistors than in the model, which points at a charge that the model does not carry at large top-plate swings (junction capacitance, or a top plate not settled at the first latch). The row was unmet at tt until the model carried the comparator's input charge (next section).
 
-## Run with the comparator's input charge at tt
+## Runs with the comparator's input charge
 
-The model bench was run at tt on commit 7117e88, the circuit of 9717b2c with the input_charge table in the model: `signoff sim signoff/hingeref_sar.toml model --corner tt -j 1 --out build/model-tt`. From the model on the corner's block runs (schematic cells, extracted array):
+The model bench was run at tt and ss_cold on commit 7117e88, the circuit of 9717b2c with the input_charge table in the model: `signoff sim signoff/hingeref_sar.toml model --corner tt -j 1 --out build/model-tt`. From the model on the corner's block runs (schematic cells, extracted array):
 
-| Figure at tt | Value |
-|---|---|
-| sndr_db, lowest of four | 59.36 |
-| sfdr_db | 73.78 |
-| dnl_lsb, inl_lsb | 0.343 at code 255, 0.259 |
-| code_difference_lsb | 0 |
-| top_difference_lsb | 0.0385 at trial 7 |
-| boundary_step_lsb | 0 (both attenuations 0.44918) |
-| offset_uv, offset_sigma_uv | -34.0, 234.1 |
-| input_slope_ff, input_charge_120mv_fc | 55.22, 2.120 |
+| Figure | tt | ss_cold |
+|---|---|---|
+| sndr_db, lowest of four | 59.36 | 59.71 |
+| sfdr_db | 73.78 | 74.22 |
+| dnl_lsb | 0.343 at code 255 | 0.357 at code 255 |
+| inl_lsb | 0.259 | 0.268 |
+| code_difference_lsb | 0 | 1 |
+| top_difference_lsb | 0.0385 at trial 7 | 0.0339 at trial 1 |
+| boundary_step_lsb | 0 | 0 |
+| coarse and fine attenuation | 0.44918 | 0.45645 |
+| offset_uv, offset_sigma_uv | -34.0, 234.1 | -34.7, 179.2 |
+| input_slope_ff, input_charge_120mv_fc | 55.22, 2.120 | 33.48, 2.614 |
 
-The sampling bench's attenuations (transistors) are 0.45646 and 0.45588, and the offset bound of 736.4 uV leaves 0.0013 LSB through them. The offset sigma is lower than in the replay above because the comparator has its larger latch and second preamplifier here.
+The ss_cold run is `--corner ss_cold --out build/model-ss_cold` on the same commit. At ss_cold the transistors convert the first ramp input to 128 and the model to 129, so code_difference_lsb sits at its limit of 1. The sampling bench's attenuations (transistors) are 0.45646 and 0.45588 at tt, and the offset bound of 736.4 uV leaves 0.0013 LSB through them. The offset sigma is lower than in the replay above because the comparator has its larger latch and second preamplifier here.

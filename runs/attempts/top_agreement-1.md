@@ -26,3 +26,24 @@ Top-plate difference at the ten latch instants of frame 3 (code 341), model run 
 | 10 | -0.000269 | -0.000262 | 0.0094 |
 
 top_difference_lsb = 0.0385 (trial 7), met against 0.1 LSB at tt. The other rows of the bench held: sndr_db 59.36, sfdr_db 73.78, dnl_lsb 0.343, inl_lsb 0.259, code_difference_lsb 0, boundary_step_lsb 0. The bench took 2245 s (543 s of block runs, 1340 s of ramp, 362 s of model) with a load average near 6 on the machine.
+
+The same commit at ss_cold:
+
+    signoff sim signoff/hingeref_sar.toml model --corner ss_cold -j 1 --out build/model-ss_cold
+
+| Trial | Model (V) | Transistors (V) | Difference (LSB) |
+|---|---|---|---|
+| 1 | 0.120699 | 0.120723 | 0.0339 |
+| 2 | -0.060635 | -0.060643 | -0.0111 |
+| 3 | 0.030323 | 0.030321 | -0.0029 |
+| 4 | -0.015229 | -0.015237 | -0.0119 |
+| 5 | 0.007576 | 0.007574 | -0.0038 |
+| 6 | -0.003846 | -0.003835 | 0.0154 |
+| 7 | 0.001816 | 0.001839 | 0.0324 |
+| 8 | -0.001004 | -0.001021 | -0.0236 |
+| 9 | 0.000427 | 0.000427 | -0.0007 |
+| 10 | -0.000281 | -0.000286 | -0.0068 |
+
+top_difference_lsb = 0.0339 (trial 1, attenuation 0.45645), met at ss_cold. The table there has a small-signal slope of 33.48 fF and 2.614 fC of excess at 0.12 V. The other rows held: sndr_db 59.71, sfdr_db 74.22, dnl_lsb 0.357, inl_lsb 0.268, boundary_step_lsb 0. code_difference_lsb is 1, at its limit of 1, because the transistors give 128 for the first ramp input and the model 129. The bench took 2264 s.
+
+Commit d0ddc39 then changed only how the model finds the excess (doc/notes/model.md). On the parameters of the tt run above it gives the same edges to the last digit and the latch differences within 1e-11 V.
