@@ -6,7 +6,7 @@
 // Gaussian noise, and in the fine trials the span error of the scaled reference and the shift
 // between coarse and fine trials that the circuit leaves. The comparator inputs take a charge
 // beyond their small-signal capacitance at large top-plate differences, given as a table every
-// 10 mV, and the top plates are solved with it by a short fixed-point iteration. The parameters come from a file named
+// 10 mV, and the top plates are solved with it. The parameters come from a file named
 // by +params=, one "name value" line each in volts, farads, degrees Celsius or LSB, all of them
 // required. With +latches=FILE every latch writes "trial difference attenuation", the
 // top-plate difference with the shift but before offset and noise, and the trial's attenuation.

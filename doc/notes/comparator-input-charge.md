@@ -10,7 +10,7 @@ The first preamplifier's input pair has a cross-coupled cap_cmim from each input
 |---|---|---|---|---|
 | Excess charge (fC) | 0.259 | 2.120 | 7.872 | 23.906 |
 
-The small-signal slope in the same run is 55.2 fF. Two probe runs of the deck, with the circuit changed in a scratch copy (build/probe-cin, not committed), located it. Without the top switches the slope is 44.3 fF, the AC figure of comparator_noise, and the excess is unchanged to 0.004 fC, so the switches add only their linear 10.9 fF. Without the preamplifier's two cross-coupled capacitors the slope is 199 fF and the excess turns negative (-3.13 fC at 0.12 V), because the Miller charge is then the part that falls away at large differences.
+The small-signal slope in the same run is 55.2 fF. At ss_cold the slope is 33.5 fF and the excess 2.61 fC at 0.12 V. Two probe runs of the deck, with the circuit changed in a scratch copy (build/probe-cin, not committed), located it. Without the top switches the slope is 44.3 fF, the AC figure of comparator_noise, and the excess is unchanged to 0.004 fC, so the switches add only their linear 10.9 fF. Without the preamplifier's two cross-coupled capacitors the slope is 199 fF and the excess turns negative (-3.13 fC at 0.12 V), because the Miller charge is then the part that falls away at large differences.
 
 An excess of 2.12 fC at 0.12 V, over the side's whole capacitance of about 2.8 pF, is 0.76 mV of top-plate difference, the size and sign that the ramp showed in trial 1. At 0.06 V it is 0.09 mV, which is trial 2.
 
