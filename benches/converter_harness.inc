@@ -41,10 +41,13 @@ rinn vinn_src vinn 50
 .nodeset v(vdd)={vdd} v(vrefp)={vrefp} v(vrefn)={vrefn} v(vinp)={vcmi} v(vinn)={vcmi}
 
 * Clock through 50 Ohm with 100 ps edges and a high phase of duty*tclk, and reset from
-* the tester
+* the tester. A deck that starts the routed logic in its state at the end of the hold sets
+* reset_released=1, which keeps rst_n high from time zero.
+.param reset_released=0
 vclk_src clk_src 0 pulse(0 {vdd} {tedge} 100p 100p {duty*tclk-100p} {tclk})
 rclk clk_src clk 50
-vrst_src rst_src 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
+vrst_src rst_src 0 pwl(0 {reset_released ? vdd : 0} {trst} {reset_released ? vdd : 0}
++ {trst+200p} {vdd})
 rrst rst_src rst_n 50
 
 * Test mode from the tester through 1 kOhm, low unless a deck sets test_level=1 after this

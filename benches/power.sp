@@ -11,6 +11,12 @@
 .param duty=0.5
 .include benches/converter_harness.inc
 
+* The routed logic starts at the end of its start-up hold, with rst_n high from time zero.
+* The .ic lines set every flop's storage node (flow/start_state.tcl), so the bench does not
+* run the 12 hold frames on kit cells.
+.param reset_released=1
+.include build/flow/sar_logic_start.ic
+
 * Input: frame 0 warms up, frames 1 and 2 are averaged
 .param vd0=0
 .param vd1={341.5*lsb-0.8}
@@ -33,7 +39,7 @@ vinn_src vinn_src 0 pwl(0 {vcmi-vd0/2}
 + {tc2} {vcmi-vd1/2} {tc2+tstep} {vcmi-vd2/2})
 
 .save v(vdd_src) v(vrefp_src) v(vrefn_src) i(vsupply) i(vrefp_src) i(vrefn_src)
-+ v(xdut.sample) v(valid) v(vinp) v(vinn)
++ v(xdut.sample) v(xdut.dec) v(valid) v(vinp) v(vinn)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
@@ -58,6 +64,8 @@ foreach frame 1 2
   let falls = $frame + 1
   meas tran tsample$frame when v(xdut.sample)=$&half fall=$&falls
   let tread = tsample$frame + 10*15.625e-9 + 7.8e-9
+  let sampled_ns = 1e9 * tsample$frame
+  echo "sample_ns_$frame = $&sampled_ns"
   let code = 0
   foreach bit 9 8 7 6 5 4 3 2 1 0
     meas tran level$frame$bit find v(code$bit) at=$&tread

@@ -8,7 +8,7 @@ FLOW_LOGS := $(FLOW_WORK)/logs/ihp-sg13g2/sar_logic/base
 FLOW_INPUTS := rtl/sar_logic.sv flow/flow.mk flow/config.mk flow/sar_logic.sdc flow/make_tracks.tcl \
   flow/fastroute.tcl flow/corner_slack.tcl
 
-flow: $(FLOW_REPORTS)/6_corner_slack.rpt build/flow/sar_logic.spice
+flow: $(FLOW_REPORTS)/6_corner_slack.rpt build/flow/sar_logic.spice build/flow/sar_logic_start.ic
 
 # The stock flow tracks only its own stages, so any change of its inputs reruns it whole.
 # The core count is fixed, so that every host runs the same flow.
@@ -23,3 +23,7 @@ $(FLOW_REPORTS)/6_corner_slack.rpt: $(FLOW_INPUTS)
 
 build/flow/sar_logic.spice: $(FLOW_REPORTS)/6_corner_slack.rpt flow/netlist_spice.tcl
 	tclsh flow/netlist_spice.tcl $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $(KIT_CELLS) $@
+
+# Flop levels at the end of the start-up hold, where the power bench starts the routed logic
+build/flow/sar_logic_start.ic: build/flow/sar_logic.spice flow/start_state.tcl
+	tclsh flow/start_state.tcl $< $@
