@@ -430,7 +430,8 @@ best figures.
 * Top-plate agreement (the project's own ``top_agreement`` row, at most 0.1 LSB): met at tt with
   0.0385 LSB and at ss_cold with 0.0339 LSB, once the model carried the charge that the
   comparator's first preamplifier takes at large top-plate differences
-  (``doc/notes/comparator-input-charge.md``). ss_hot and ff_hot have not been run with it yet.
+  (``doc/notes/comparator-input-charge.md``), and at ss_hot and ff_hot with 0.0442 and 0.0518 LSB
+  (``signoff sim`` of the model bench on commit 338a56e).
 
 Plots
 -----

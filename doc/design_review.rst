@@ -189,8 +189,8 @@ extracted once it was drawn).
      - serious
      - A continuous comparison: the top-plate difference at each latch instant of one
        transistor conversion against the model's, referred to the input.
-     - Row ``top_agreement`` (at most 0.1 LSB), met with 0.0385 LSB at tt and 0.0339 LSB at
-       ss_cold, ss_hot and ff_hot not run yet (``signoff/pending``).
+     - Row ``top_agreement`` (at most 0.1 LSB), met with 0.0385, 0.0339, 0.0442 and 0.0518 LSB
+       at tt, ss_cold, ss_hot and ff_hot (model bench runs at each corner).
    * - D4
      - The comparator's residual offset passed its 16 draws with little margin (largest 714 uV
        against 800 uV).

@@ -61,7 +61,7 @@ With every group driven in every trial, an input change moves the shared node by
 
 top_agreement compares the top-plate difference of the transistors and of the model at the ten latch instants of frame 3 of the ramp (code 341, whose bits alternate, so every trial moves the top plates both ways). The model bench adds a .save of both top plates and the clock to its copy of `benches/ramp.sp` and reads top_p - top_n at each falling clock edge after that frame's sample falls. The model converts the same sampled input without noise or kT/C, which the transient run lacks. Each difference is divided by the model's attenuation of that trial and given in LSB. Its limit of 0.1 LSB comes from the error budget: the DNL goal is 0.5 LSB, of which the capacitor draw takes about 0.3 LSB and the ratio and residue about 0.1 LSB (Figures below), so a model that may be off by more than 0.1 LSB at the latch could hide a miss of that goal. A wrong decision in the transistors shows here as a difference of at least half a trial's weight.
 
-The row first read 1.05 LSB at tt, all of it in trial 1 (0.119 V across the top plates) and 0.13 LSB in trial 2. The comparator's first preamplifier takes more charge at such differences than its small-signal input capacitance says, and the model missed it (comparator-input-charge.md). With the input_charge table the row reads 0.0385 LSB at tt, where trial 1 agrees within 0.001 LSB, and 0.0339 LSB at ss_cold (runs/attempts/top_agreement-1.md). ss_hot and ff_hot have not been run with it.
+The row first read 1.05 LSB at tt, all of it in trial 1 (0.119 V across the top plates) and 0.13 LSB in trial 2. The comparator's first preamplifier takes more charge at such differences than its small-signal input capacitance says, and the model missed it (comparator-input-charge.md). With the input_charge table the row reads 0.0385 LSB at tt, where trial 1 agrees within 0.001 LSB, and 0.0339 LSB at ss_cold (runs/attempts/top_agreement-1.md). On commit 338a56e it reads 0.0442 LSB at ss_hot and 0.0518 LSB at ff_hot (`signoff sim signoff/hingeref_sar.toml model --corner ss_hot` and `ff_hot`, `-j 1`), with sndr 59.14 and 58.99 dB, dnl 0.317 and 0.344 LSB, agreement and boundary_step 0.
 
 ## Figures
 

@@ -47,3 +47,5 @@ The same commit at ss_cold:
 top_difference_lsb = 0.0339 (trial 1, attenuation 0.45645), met at ss_cold. The table there has a small-signal slope of 33.48 fF and 2.614 fC of excess at 0.12 V. The other rows held: sndr_db 59.71, sfdr_db 74.22, dnl_lsb 0.357, inl_lsb 0.268, boundary_step_lsb 0. code_difference_lsb is 1, at its limit of 1, because the transistors give 128 for the first ramp input and the model 129. The bench took 2264 s.
 
 Commit d0ddc39 then changed only how the model finds the excess (doc/notes/model.md). On the parameters of the tt run above it gives the same edges to the last digit and the latch differences within 1e-11 V. The bench rerun at tt on d0ddc39 (`--out build/model-tt-d0ddc39`) printed every figure as above, top_difference_lsb 0.0385 at trial 7, with 162 s of model instead of 362 s.
+
+The same model on commit 338a56e (this change merged with the start-up hold) met the row at the other two corners: 0.0442 LSB at ss_hot and 0.0518 LSB at ff_hot (`signoff sim signoff/hingeref_sar.toml model --corner ss_hot -j 1 --out build/model-ss_hot`, and the same at ff_hot). The row is met at every corner and has left signoff/pending.
