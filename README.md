@@ -35,45 +35,28 @@ The DAC uses the scaled-reference technique. Each side has a coarse array of 32 
 
 ## Results
 
-The fine arrays now rest on vfm outside the fine trials, and the comparator got a larger latch and second preamplifier. A whole sign-off run of this design had not finished when these figures were written, so the table below still gives the sign-off run of commit 30b5949, before those changes, and is kept for comparison only. The runs made on the present circuits (extracted array, `signoff sim` at each corner, commits on the merged branches, doc/notes/fine-array-park.md, doc/notes/comparator-residual-offset.md and doc/notes/model.md) gave:
+Every figure below comes from the sign-off run of the fresh-clone CI run of commit 6c8b81c (`signoff run signoff/hingeref_sar.toml`, in `.ci/run`), which ended SIGNOFF PASS with nothing pending. M marks the real-number model on parameters from transistor runs of the same corner, E a transistor run with the leaf cells as schematics and the capacitor array extracted from its layout, S a schematic run that does not hold the array, and L the logic. The [datasheet](doc/datasheet.rst) has the converter's other rows.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, view |
 |---|---|---|---|---|---|---|
+| SNDR, -1 dBFS at 1.903 MHz (dB) | 56 | 59.36 | 59.61 | 59.14 | 58.99 | `model`, M |
+| SFDR (dB) | 70, stretch | 73.24 | 73.61 | 73.49 | 73.16 | `model`, M |
+| largest abs(DNL) (LSB) | 0.5, stretch | 0.343 | 0.357 | 0.317 | 0.344 | `model`, M |
+| model against transistor codes (LSB) | 1 | 0 | 1 | 0 | 0 | `model`, M and E |
+| top-plate agreement, model against transistors (LSB) | 0.1, own row | 0.0385 | 0.0339 | 0.0442 | 0.0518 | `model`, M and E |
+| step at a coarse boundary from the offset at 3 sigma (LSB) | 0.1, own row | 0.000 | 0.000 | 0.000 | 0.000 | `model`, M |
+| ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | 1 | 0 | 0 | `ramp`, E |
+| fine-to-full ratio error (%) | ±0.5 | 0.0023 | | | | `ratio`, S |
 | coarse against fine attenuation (%) | 1, own row | 0.128 | 0.126 | 0.093 | 0.215 | `sampling`, E |
 | largest trial error of the sampling bench (LSB) | 0.25, own row | 0.069 | 0.075 | 0.047 | 0.078 | `sampling`, E |
 | fine-reference residue, weighted (LSB) | 0.1, own row | 0.028 | 0.057 | 0.071 | 0.016 | `fine_settle`, E |
-| ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | 1 | 0 | 0 | `ramp`, E, in the unfinished fresh-clone sign-off run of 4e5914a |
-| comparator residual offset, 16 draws (uV) | ±800, own row | -331 to 447 | | | | `comparator_offset`, E |
-| comparator noise (uV rms) | 200 at ss_hot | 98.6 | 82.5 | 114.0 | 114.9 | `comparator_noise`, E |
-| step at a coarse boundary from the offset at 3 sigma (LSB) | 0.1, own row | 0.000 | 0.000 | | | `model`, M |
-| top-plate agreement, model against transistors (LSB) | 0.1, own row | 0.0385 | 0.0339 | | | `model`, M and E |
-| SNDR, worst of the four bounds (dB) | 56 | 59.36 | 59.71 | | | `model`, M |
-
-The model figures at tt and ss_cold come from the model-bench runs of commit 7117e88, whose model carries the comparator's input charge at large top-plate differences (doc/notes/comparator-input-charge.md). `make mismatch` on commit ce69169 gives the ratio within -0.103% and +0.089% over 16 samples at every corner (`runs/mismatch/ratio.txt`). The whole sign-off run, with power and test_frame on the new circuits, is the next CI run.
-
-### Sign-off run of commit 30b5949 (previous design)
-
-Every figure below comes from the sign-off run of the fresh-clone CI run of commit 30b5949 (`signoff run signoff/hingeref_sar.toml`, in `.ci/run`). M marks the real-number model on parameters from transistor runs of the same corner, E a transistor run with the leaf cells as schematics and the capacitor array extracted from its layout, S a schematic run that does not hold the array, and L the logic. The [datasheet](doc/datasheet.rst) has the full table, with the project's own rows.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, view |
-|---|---|---|---|---|---|---|
-| SNDR, -1 dBFS at 1.903 MHz (dB) | 56 | 59.10 | 59.34 | 58.77 | 58.71 | `model`, M |
-| SFDR (dB) | 70, stretch | 73.33 | 73.22 | 73.01 | 73.39 | `model`, M |
-| largest abs(DNL) (LSB) | 0.5, stretch | 0.390 | 0.467 | **0.525** | 0.406 | `model`, M |
-| model against transistor codes (LSB) | 1 | 0 | 0 | 0 | 0 | `model`, M and E |
-| ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | 0 | 0 | 0 | `ramp`, E |
-| fine-to-full ratio error (%) | ±0.5 | 0.0023 | 0.0005 | 0.0023 | 0.0042 | `ratio`, S |
-| ratio error, 16 mismatch samples (%) | ±0.5 at tt | -0.093 to 0.083 | | | | `ratio`, S |
-| refbuf_low, refbuf_high phase margin (deg) | 55 | 89.8, 85.0 | 94.9, 81.5 | 91.4, 89.5 | 82.2, 79.0 | `refbuf`, S |
-| comparator noise, estimate from .noise (uV rms) | 200 at ss_hot | 102.0 | 85.7 | 117.9 | 118.7 | `comparator_noise`, E |
-| bias start-up (us) | 2 | 0.124 | 0.139 | 0.168 | 0.091 | `startup`, S |
-| power, supply and reference (mW) | 1.0 at tt | 0.978 | | | | `power`, E with the routed logic |
+| comparator noise, estimate from .noise (uV rms) | 200 at ss_hot | 98.6 | 82.5 | 114.0 | 114.9 | `comparator_noise`, E |
+| power, supply and reference (mW) | 1.0 at tt | 0.993 | | | | `power`, E with the routed logic |
+| test frame move against prediction (fine steps) | 0.25 at tt, own row | 0.021 | | | | `test_frame`, E |
 | logic bench failures, unknown outputs after reset | 0, 0 at tt | 0, 0 | | | | `logic`, L |
-| route violations, setup and hold slack (ns) | 0, 0, 0 at tt | 0, 0.0464, 0.1901 | | | | `flow`, L |
-| fine-reference residue at the latch (LSB) | 0.1, own row | 0.054 | **0.112** | **0.151** | 0.066 | `fine_settle`, E |
-| test frame move against prediction (fine steps) | 0.25 at tt, own row | 0.022 | | | | `test_frame`, E |
+| route violations, setup and hold slack (ns) | 0, 0, 0 at tt | 0, 0.0986, 0.1832 | | | | `flow`, L |
 
-Bold figures miss their limit. fine_settle stands in `signoff/pending` with its three recorded attempts under `runs/attempts/`, and the model carries that residue in every coarse trial. The DNL row is a stretch row, printed and gating nothing. Of the power, 0.951 mW comes from the supply and 0.027 mW from the reference, with the placed and routed logic of the flow on kit cells and its extracted wire capacitance. The converter's own rows on the comparator, the reference buffers, start-up and the fine array are in the datasheet. The comparator offset is met on its 16 fixed draws with a thin margin (doc/notes/comparator-residual-offset.md).
+The DNL and SFDR rows are stretch rows, printed and gating nothing. Of the power, 0.966 mW comes from the supply and 0.027 mW from the reference, with the placed and routed logic of the flow on kit cells and its extracted wire capacitance, started at the end of the start-up hold (doc/notes/power-bench.md). The margin on the power row is thin, 0.7%. After every reset the converter runs 12 frames of a start-up hold before its first conversion; `make powerup` shows the first valid code exact at ss_cold from a supply ramp (doc/notes/startup-hold.md).
 
 The comparator decision bench (`comparator`) resets the top plates with the converter's own `top_switch` and starts each frame's first trial only once both switches are off (source-gate voltage of 0.2 V or less). The 0.2 to 0.3 mV that an earlier version left on the plates came from the bench, whose first input arrived while the switch still conducted (doc/notes/comparator-noise-bench.md).
 
@@ -81,7 +64,7 @@ The array's own row (array_ratio in `signoff/cdac.toml`) is judged by `signoff r
 
 Four planted faults are `[[fault]]` entries, each a patch that the sign-off applies to a copy and whose row must then fail: the first preamplifier's loads drawn at a quarter of their length (`preamp1_short_load`, caught by comparator_noise), vfp taken from the wrong tap of ladder_fine (`ladder_fine_tap`, caught by ratio at every corner; one model-bench run at tt on a patched copy of 79d4a95 took the model's SNDR from 59.10 to 40.19 dB, doc/notes/model.md), the test mode's null search started one code below mid-code (`null_search_start`, caught by logic_bench), and a fine unit wired to a coarse group in the drawn array (`cdac_f1_on_c1`, caught by LVS).
 
-The corner crossings (slow and cold, fast and hot at 1.08 V, slow transistors with fast passives and the reverse), and the ramp and trial timing with a 45% clock high phase at ss_hot and ss_cold, are recorded in `runs/crossings/results.txt` by `make crossings` on an earlier commit (7e4f783), before the model, the test mode and the flow.
+The corner crossings (slow and cold, fast and hot at 1.08 V, slow transistors with fast passives and the reverse), and the ramp and trial timing with a 45% clock high phase at ss_hot and ss_cold, are recorded in `runs/crossings/results.txt` by `make crossings` on commit 948247a, where every row was met and the ramp read at most 1 LSB.
 
 ## Running it
 
@@ -92,7 +75,7 @@ On a fresh machine, these two commands do all the set-up themselves:
     make ramp-tt     # builds the netlists, the layout, the RTL and model images and the routed logic, then runs the ramp bench at tt
     make test        # the tcltest suite of the measurement scripts
 
-`bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage. In a fresh-clone run of commit 30b5949 with the shared folder beside it and an empty HOME, both configurations ended SIGNOFF OPEN, with only fine_settle and the array's tool row open, and every planted fault was caught. The build took 154 s and the sign-off stage 1967 s on 8 cores, about 36 minutes in all, over the 30 minute aim. The power bench sets that length, because it runs the routed logic's 277 kit cells on transistors for 35 to 50 minutes on one core.
+`bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage. In a fresh-clone run of commit 6c8b81c with the shared folder beside it and an empty HOME, both configurations ended SIGNOFF PASS and every planted fault was caught. The build took 139 s and the sign-off stage 5872 s on 8 cores, about 100 minutes in all, far over the 30 minute aim. The power bench sets that length: it runs the routed logic's kit cells on transistors and took most of the run, finishing alone at the end.
 
 Two longer runs stay out of CI, and their output is committed:
 
