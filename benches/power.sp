@@ -39,7 +39,7 @@ vinn_src vinn_src 0 pwl(0 {vcmi-vd0/2}
 + {tc2} {vcmi-vd1/2} {tc2+tstep} {vcmi-vd2/2})
 
 .save v(vdd_src) v(vrefp_src) v(vrefn_src) i(vsupply) i(vrefp_src) i(vrefn_src)
-+ v(xdut.sample) v(xdut.dec) v(valid) v(vinp) v(vinn)
++ v(xdut.sample) v(valid) v(vinp) v(vinn)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
@@ -64,8 +64,6 @@ foreach frame 1 2
   let falls = $frame + 1
   meas tran tsample$frame when v(xdut.sample)=$&half fall=$&falls
   let tread = tsample$frame + 10*15.625e-9 + 7.8e-9
-  let sampled_ns = 1e9 * tsample$frame
-  echo "sample_ns_$frame = $&sampled_ns"
   let code = 0
   foreach bit 9 8 7 6 5 4 3 2 1 0
     meas tran level$frame$bit find v(code$bit) at=$&tread

@@ -2,6 +2,8 @@
 # benches that start the kit-cell logic there instead of simulating the 12 hold frames.
 # Usage: tclsh flow/start_state.tcl ROUTED.spice OUT.ic
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure records.tcl]
+
 namespace eval start_state {
     # Registers of rtl/sar_logic.sv: width, reset value and value at the end of the hold.
     # The hold ends at the edge that takes held to 12 and cycle to 15, where every other
@@ -28,16 +30,6 @@ namespace eval start_state {
 
     # Reset-low flops of the kit and the node of their slave latch, which equals Q
     variable storage {sg13g2_dfrbpq_1 net5 sg13g2_dfrbpq_2 net5}
-}
-
-proc start_state::read_text {path} {
-    if {![file readable $path]} {
-        error "no routed netlist at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Register and bit of a flop instance name such as x229_held_2__DFFE_PN0P, with its reset
@@ -120,7 +112,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh flow/start_state.tcl ROUTED.spice OUT.ic"
         exit 2
     }
-    if {[catch {start_state::from_netlist [start_state::read_text $netlist]} lines]} {
+    if {[catch {start_state::from_netlist [records::read_text $netlist "routed netlist"]} lines]} {
         puts stderr "Error: $lines"
         exit 1
     }

@@ -20,7 +20,7 @@ test start-1.3 {an unknown register fails} -body {
 } -returnCodes error -match glob -result {*counter, which is no register of sar_logic}
 
 proc state_of {edit} {
-    set text [start_state::read_text [file join $::cases start_netlist.spice]]
+    set text [records::read_text [file join $::cases start_netlist.spice] "routed netlist"]
     set lines [start_state::from_netlist [string map $edit $text]]
     set result {}
     foreach line $lines {
@@ -50,7 +50,7 @@ test start-2.1 {.ic lines under the instance path, high at the supply} -body {
     start_state::ic_lines {{x1_held_2__DFFE_PN0P net5 1} {x2_type_b__DFFE_PN1P net5 0}} xdut.xlogic
 } -result {{.ic v(xdut.xlogic.x1_held_2__DFFE_PN0P.net5)={vdd}} {.ic v(xdut.xlogic.x2_type_b__DFFE_PN1P.net5)=0}}
 test start-2.2 {a missing netlist fails} -body {
-    start_state::read_text [file join $::cases no_such_netlist.spice]
+    records::read_text [file join $::cases no_such_netlist.spice] "routed netlist"
 } -returnCodes error -match glob -result {no routed netlist at *}
 
 cleanupTests
