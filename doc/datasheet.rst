@@ -155,7 +155,8 @@ limit applies at all four unless it names a corner.
 
 The table gives the sign-off run of commit 30b5949, before the fine arrays were parked on vfm
 and before the comparator change, except where a row names a later run. The runs on the present
-circuits are listed in the README.
+circuits, from the sign-off run of the fresh-clone CI run of commit 6c8b81c, are listed in the
+README's results table; this table has not been redone from that run yet.
 
 .. list-table::
    :header-rows: 1
