@@ -150,7 +150,8 @@ ctop_n top_n 0 150f
 .save v(vfp) v(vfn) v(vfm)
 
 .control
-tran 20p $&run_end
+* 50 ps print step, converged within 0.25% of 20 ps (doc/notes/transient-step.md)
+tran 50p $&run_end
 
 let span = v(vfp) - v(vfn)
 let middle = (v(vfp) + v(vfn))/2 - v(vfm)

@@ -541,7 +541,7 @@ proc model::main {} {
     set start [clock seconds]
 
     # The offset bench with a third of its trials over a shorter ramp, nominal and on the
-    # sampled headers, and the sampling bench, queued beside the runs below
+    # sampled headers, the sampling bench and fine_settle, queued beside the runs below
     set shortened [list {.param trials=48} ".param trials=$offset_trials" \
                         {while trial < 48} "while trial < $offset_trials" \
                         {.param span=3.2m} ".param span=$offset_span"]
@@ -555,6 +555,8 @@ proc model::main {} {
     }
     lappend queued [model::prepare comparator_charge benches/comparator_charge.sp $header]
     lappend queued [model::prepare sampling benches/sampling.sp $header [list $standard_cells]]
+    lappend queued [model::prepare fine_settle benches/fine_settle.sp $header \
+                        [list $standard_cells]]
     set queue [model::start_queue $queued]
     if {[catch {model::after_queue $queue $queued $header $temperature $standard_cells $start} \
              message options]} {
@@ -604,12 +606,6 @@ proc model::after_queue {queue queued header temperature standard_cells start} {
     set noise [expr {1e-6 * [model::figure $figures input_uv comparator_noise]}]
     set input_capacitance [expr {1e-15 * [model::figure $figures input_ff comparator_noise]}]
 
-    # Span of the scaled reference at the fine latch instants
-    set figures [model::simulate fine_settle benches/fine_settle.sp $header \
-                     [list $standard_cells]]
-    set span_errors [model::span_errors $figures fine_settle]
-    set residue [model::figure $figures residue_lsb fine_settle]
-
     set blocks [clock seconds]
 
     # Whole converter on transistors, with the top-plate difference at the ten latch instants
@@ -639,7 +635,7 @@ proc model::after_queue {queue queued header temperature standard_cells start} {
         set name [file tail $directory]
         set message [expr {$directory in $stopped ? "ngspice stopped" : ""}]
         set queued_figures($name) [model::finish $name $directory $message]
-        if {$name in {sampling comparator_charge}} {
+        if {$name in {sampling comparator_charge fine_settle}} {
             continue
         }
         set point [expr {1e-3 * [trip::point \
@@ -651,6 +647,8 @@ proc model::after_queue {queue queued header temperature standard_cells start} {
         }
     }
     lassign [model::offset_bounds $offset $offsets] offset_sigma offset_high offset_low
+    set span_errors [model::span_errors $queued_figures(fine_settle) fine_settle]
+    set residue [model::figure $queued_figures(fine_settle) residue_lsb fine_settle]
     set fine_shift [model::figure $queued_figures(sampling) fine_shift_lsb sampling]
     set sampled_coarse_gain [model::figure $queued_figures(sampling) attenuation sampling]
     set sampled_fine_gain [model::figure $queued_figures(sampling) fine_attenuation sampling]

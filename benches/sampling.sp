@@ -134,7 +134,8 @@ save v(vdd) v(vrefp) v(vrefn) v(vcm) v(vfp) v(vfn) v(vfm) v(sample) v(inp) v(inn
 + v(xsample_p.gate) v(xsample_p.boot) v(xsample_p.bot) v(xsample_p.xg) v(xsample_p.mid)
 + v(xsample_n.gate) v(xsample_n.boot) v(xsample_n.bot) v(xsample_n.xg) v(xsample_n.mid)
 + v(xcoarse_p.pg16) v(xcoarse_p.ng8) v(xcoarse_n.pg8) v(xcoarse_n.ng16)
-tran 10p $&run_end
+* 30 ps print step; every row within 0.4% of 10 ps (doc/notes/transient-step.md)
+tran 30p $&run_end
 
 let lsb = 1.6/1024
 let tclk = 15.625n

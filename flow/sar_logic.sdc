@@ -31,9 +31,10 @@ set analog_outputs [get_ports {sample track comp_en fine_en share coarse_p* coar
 set_output_delay -clock clk -max [expr {$clk_period - 1.5}] $analog_outputs
 set_output_delay -clock clk -min 0 $analog_outputs
 
-# A DAC line drives one driver's input stage and about 100 um of wire. The phase lines
-# reach both switches, both drivers and the comparator.
-set_load 0.02 [get_ports {coarse_p* coarse_n* fine_p* fine_n*}]
+# A DAC line drives one driver's input stage and about 100 um of wire, and share the one
+# input of term_switch as a DAC line does. The phase lines reach both switches, both drivers
+# and the comparator.
+set_load 0.02 [get_ports {coarse_p* coarse_n* fine_p* fine_n* share}]
 set_load 0.05 [get_ports {sample track comp_en fine_en}]
 
 # Code, valid and the test stream are taken by logic of the same clock outside, which

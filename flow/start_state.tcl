@@ -55,10 +55,21 @@ proc start_state::register_bit {instance} {
     return [list $name $bit $reset]
 }
 
-# Lines of "instance node level": the level (0 or 1) of each flop's storage node
-proc start_state::from_netlist {text} {
+# Lines of "instance node level": the level (0 or 1) of each flop's storage node at the end
+# of the hold, or with the registers that values (a dict of register and value) names at
+# those values instead
+proc start_state::from_netlist {text {values {}}} {
     variable registers
     variable storage
+    dict for {name value} $values {
+        if {![dict exists $registers $name]} {
+            error "$name is no register of sar_logic"
+        }
+        set width [lindex [dict get $registers $name] 0]
+        if {![string is integer -strict $value] || $value < 0 || $value >= (1 << $width)} {
+            error "$name has $width bits and cannot hold $value"
+        }
+    }
     set lines {}
     set found [dict create]
     foreach line [split $text \n] {
@@ -73,6 +84,9 @@ proc start_state::from_netlist {text} {
         }
         lassign [start_state::register_bit $instance] name bit reset
         lassign [dict get $registers $name] width reset_value start_value
+        if {[dict exists $values $name]} {
+            set start_value [dict get $values $name]
+        }
         if {(($reset_value >> $bit) & 1) != $reset} {
             error "$instance resets to $reset, but bit $bit of $name resets to\
                    [expr {($reset_value >> $bit) & 1}] in the RTL"

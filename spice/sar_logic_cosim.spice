@@ -30,34 +30,37 @@ aresult [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
 +  d_valid d_test_bit d_test_phase]
 + [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid test_bit test_phase] sar_logic_out
 
-* Kit buffers give the analog blocks the edges and drive of the synthesised logic
+* Kit buffers give the analog blocks the edges and drive of the synthesised logic. They take
+* their supply through vbuffers, so that the power bench can tell their current from the
+* analog's.
+vbuffers vdd vdd_buffers 0
 * sample drives both top switches and the comparator, track both bootstrap circuits and both
 * coarse drivers, so each gets the strongest buffer; every other line drives one input
-xbsample sample a_sample vdd vss sg13g2_buf_4
-xbtrack track a_track vdd vss sg13g2_buf_4
-xbcomp_en comp_en a_comp_en vdd vss sg13g2_buf_1
-xbcp4 coarse_p4 a_cp4 vdd vss sg13g2_buf_1
-xbcp3 coarse_p3 a_cp3 vdd vss sg13g2_buf_1
-xbcp2 coarse_p2 a_cp2 vdd vss sg13g2_buf_1
-xbcp1 coarse_p1 a_cp1 vdd vss sg13g2_buf_1
-xbcp0 coarse_p0 a_cp0 vdd vss sg13g2_buf_1
-xbcn4 coarse_n4 a_cn4 vdd vss sg13g2_buf_1
-xbcn3 coarse_n3 a_cn3 vdd vss sg13g2_buf_1
-xbcn2 coarse_n2 a_cn2 vdd vss sg13g2_buf_1
-xbcn1 coarse_n1 a_cn1 vdd vss sg13g2_buf_1
-xbcn0 coarse_n0 a_cn0 vdd vss sg13g2_buf_1
-xbfp5 fine_p5 a_fp5 vdd vss sg13g2_buf_1
-xbfp4 fine_p4 a_fp4 vdd vss sg13g2_buf_1
-xbfp3 fine_p3 a_fp3 vdd vss sg13g2_buf_1
-xbfp2 fine_p2 a_fp2 vdd vss sg13g2_buf_1
-xbfp1 fine_p1 a_fp1 vdd vss sg13g2_buf_1
-xbfp0 fine_p0 a_fp0 vdd vss sg13g2_buf_1
-xbfn5 fine_n5 a_fn5 vdd vss sg13g2_buf_1
-xbfn4 fine_n4 a_fn4 vdd vss sg13g2_buf_1
-xbfn3 fine_n3 a_fn3 vdd vss sg13g2_buf_1
-xbfn2 fine_n2 a_fn2 vdd vss sg13g2_buf_1
-xbfn1 fine_n1 a_fn1 vdd vss sg13g2_buf_1
-xbfn0 fine_n0 a_fn0 vdd vss sg13g2_buf_1
-xbfine_en fine_en a_fine_en vdd vss sg13g2_buf_4
-xbshare share a_share vdd vss sg13g2_buf_1
+xbsample sample a_sample vdd_buffers vss sg13g2_buf_4
+xbtrack track a_track vdd_buffers vss sg13g2_buf_4
+xbcomp_en comp_en a_comp_en vdd_buffers vss sg13g2_buf_1
+xbcp4 coarse_p4 a_cp4 vdd_buffers vss sg13g2_buf_1
+xbcp3 coarse_p3 a_cp3 vdd_buffers vss sg13g2_buf_1
+xbcp2 coarse_p2 a_cp2 vdd_buffers vss sg13g2_buf_1
+xbcp1 coarse_p1 a_cp1 vdd_buffers vss sg13g2_buf_1
+xbcp0 coarse_p0 a_cp0 vdd_buffers vss sg13g2_buf_1
+xbcn4 coarse_n4 a_cn4 vdd_buffers vss sg13g2_buf_1
+xbcn3 coarse_n3 a_cn3 vdd_buffers vss sg13g2_buf_1
+xbcn2 coarse_n2 a_cn2 vdd_buffers vss sg13g2_buf_1
+xbcn1 coarse_n1 a_cn1 vdd_buffers vss sg13g2_buf_1
+xbcn0 coarse_n0 a_cn0 vdd_buffers vss sg13g2_buf_1
+xbfp5 fine_p5 a_fp5 vdd_buffers vss sg13g2_buf_1
+xbfp4 fine_p4 a_fp4 vdd_buffers vss sg13g2_buf_1
+xbfp3 fine_p3 a_fp3 vdd_buffers vss sg13g2_buf_1
+xbfp2 fine_p2 a_fp2 vdd_buffers vss sg13g2_buf_1
+xbfp1 fine_p1 a_fp1 vdd_buffers vss sg13g2_buf_1
+xbfp0 fine_p0 a_fp0 vdd_buffers vss sg13g2_buf_1
+xbfn5 fine_n5 a_fn5 vdd_buffers vss sg13g2_buf_1
+xbfn4 fine_n4 a_fn4 vdd_buffers vss sg13g2_buf_1
+xbfn3 fine_n3 a_fn3 vdd_buffers vss sg13g2_buf_1
+xbfn2 fine_n2 a_fn2 vdd_buffers vss sg13g2_buf_1
+xbfn1 fine_n1 a_fn1 vdd_buffers vss sg13g2_buf_1
+xbfn0 fine_n0 a_fn0 vdd_buffers vss sg13g2_buf_1
+xbfine_en fine_en a_fine_en vdd_buffers vss sg13g2_buf_4
+xbshare share a_share vdd_buffers vss sg13g2_buf_1
 .ends sar_logic

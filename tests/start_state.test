@@ -19,9 +19,9 @@ test start-1.3 {an unknown register fails} -body {
     start_state::register_bit x4_counter__DFF_PN0
 } -returnCodes error -match glob -result {*counter, which is no register of sar_logic}
 
-proc state_of {edit} {
+proc state_of {edit {values {}}} {
     set text [records::read_text [file join $::cases start_netlist.spice] "routed netlist"]
-    set lines [start_state::from_netlist [string map $edit $text]]
+    set lines [start_state::from_netlist [string map $edit $text] $values]
     set result {}
     foreach line $lines {
         if {[regexp {_(cycle_\d|held_\d|type_b|trial_9|trial_8|sample|valid)__} $line -> name]} {
@@ -33,6 +33,21 @@ proc state_of {edit} {
 test start-1.4 {the end of the hold: cycle 15, held 12, type_b 0, inverted PN1 storage} -body {
     state_of {}
 } -result {44 {cycle_0 1 cycle_1 1 cycle_2 1 cycle_3 1 trial_8 0 trial_9 0 held_0 0 held_1 0 held_2 1 held_3 1 sample 0 valid 0 type_b 1}}
+test start-1.9 {given values replace the end of the hold: cycle 14, trial 513, sample 0} -body {
+    state_of {} {cycle 14 trial 513 sample 0 valid 1}
+} -result {44 {cycle_0 0 cycle_1 1 cycle_2 1 cycle_3 1 trial_8 0 trial_9 0 held_0 0 held_1 0 held_2 1 held_3 1 sample 1 valid 1 type_b 1}}
+test start-1.10 {trial 256, the other of the two top bits, gives their other levels} -body {
+    state_of {} {trial 256}
+} -result {44 {cycle_0 1 cycle_1 1 cycle_2 1 cycle_3 1 trial_8 1 trial_9 1 held_0 0 held_1 0 held_2 1 held_3 1 sample 0 valid 0 type_b 1}}
+test start-1.11 {a value too wide for its register fails} -body {
+    state_of {} {cycle 16}
+} -returnCodes error -result {cycle has 4 bits and cannot hold 16}
+test start-1.12 {a value for no register fails} -body {
+    state_of {} {counter 1}
+} -returnCodes error -result {counter is no register of sar_logic}
+test start-1.13 {a value that is no number fails} -body {
+    state_of {} {cycle 1x}
+} -returnCodes error -result {cycle has 4 bits and cannot hold 1x}
 test start-1.5 {a flop whose reset type differs from the RTL fails} -body {
     state_of {held_2__DFFE_PN0P held_2__DFFE_PN1P}
 } -returnCodes error -match glob -result {*resets to 1, but bit 2 of held resets to 0*}

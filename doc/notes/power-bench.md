@@ -1,13 +1,50 @@
 # Power bench
 
-The power row (`power.total_mw`, at most 1.0 mW at tt) is judged by `benches/power.sp`: the whole converter on transistors with the placed and routed logic of the flow as kit cells and its extracted wire capacitance, averaged over frames 1 and 2 after the warm-up frame 0.
+The power row (`power.total_mw`, at most 1.0 mW at tt) is judged by `benches/power.tcl`: the supply and bench-reference power of the whole converter, averaged over frames 1 and 2 (codes 341 and 682, whose bits alternate) after the warm-up frame 0. The analog blocks are on transistors with the extracted `cdac`, and the logic is the placed and routed netlist of the flow on kit cells with its extracted wire capacitance.
+
+## Two runs side by side
+
+On transistors the routed logic costs more than the analog: its 341 kit cells hold about 3000 PSP devices, and each Newton iteration spends about 22 ms in them alone on this machine. The bench therefore runs two ngspice processes at once, each in its own folder:
+
+- The converter run (`benches/power.sp`) has every analog block on transistors and the logic as the product's RTL in d_cosim, behind the kit buffers of `spice/sar_logic_cosim.spice`. Those buffers take their supply through `vbuffers`, so their current is measured and taken out. It gives the analog's share of the supply power and the bench reference's power, over the window.
+- The logic run (`benches/power_logic.sp`) has the routed netlist alone. Every analog line carries the load that `flow/sar_logic.sdc` gives it (50 fF on the phases, 20 fF on each DAC line and on share), and dec is a PWL source with the decisions that the frames' codes give. It gives the logic's share over the same window.
+
+The bench adds the two shares and prints supply_mw, reference_mw and total_mw, with analog_mw, logic_mw and buffers_mw beside them.
+
+The logic run does not wait for the converter's decisions. In sar_logic each trial decides the inverse of its code bit (dec = 1 clears the bit), the trial of bit b fills cycle 14 - b of its frame, and the latch fires at that cycle's falling edge (`power::decisions` in `benches/measure/power.tcl`). In the converter run at tt dec crossed half the supply 0.74 to 1.13 ns after the falling edge and swung in about 50 ps (26 edges of run 1 below), so the driven edges start 0.9 ns after it and last 50 ps. After both runs the bench checks:
+
+- both runs averaged over the same window;
+- the logic run converted 512, 341 and 682, and the converter run 341 and 682;
+- from the first trial of frame 1 on, the converter's dec (written by `wrdata` at every time point and read back as rail-to-rail edges by `power::dec_edges`) makes the same edges as the driven one in the same order, each within 3.9 ns, the half of the low phase that the SDC gives the comparator. The largest difference is printed as dec_offset_ns.
+
+Any failed check, a missing figure or a run that stops fails the bench. Frame 0's code is not checked in the converter run: it is the first conversion from the operating point, where the bootstrap capacitors hold no charge. In run 1 below it gave 169 for an input at 170.5 LSB (frames 1 and 2 exact), so the bench puts frame 0 half an LSB above mid-scale, where a small gain error of that frame leaves the code alone, and the logic run is driven with the decisions of 512 there.
+
+## The logic run starts at the window
+
+The logic run covers only the window and the read of frame 2's code. It starts in cycle 14 of frame 0, 15 clock periods into the converter's time, so that its first clock edge is the window's first edge. There every register holds its value at the end of the start-up hold except those of the trials: cycle 14, trial with frame 0's decisions above bit 0 and bit 0 under trial, sample and track low, fine_en, share and comp_en high. `flow/start_state.tcl` writes the .ic lines of those values on the flops of the routed netlist (tests/start_state.test), and dec starts at frame 0's bit-0 decision, which the first edge takes. The logic run's code of frame 0, written at that edge, shows the start state right.
+
+## Time step of the logic run
+
+Copies of the logic deck with the derived decisions of codes 170, 341 and 682 and the SDC loads, run from the end of the hold over the converter's whole 760 ns on a machine with seven other ngspice processes (not committed):
+
+| Transient | Logic power over the window | Codes 341, 682 | Time |
+|---|---|---|---|
+| trapezoidal, reltol 1e-3, maximum step 200 ps | 0.15383 mW | right | 1091 s |
+| trapezoidal, reltol 1e-3, maximum step 1 ns | 0.15332 mW | right | 875 s |
+| trapezoidal, reltol 1e-3, maximum step 2 ns | stopped with timestep too small at 691.5 ns | | |
+
+A 1 ns maximum step costs 0.3% of the logic's power (0.0005 mW), so the logic run takes it. Gear integration with reltol 1e-4, as the converter runs, took about twice as long on a 100 ns stretch (208 s against 95 s) and gave the logic's current within 0.7% of the trapezoidal run.
+
+## Against the whole converter in one run
+
+`tclsh benches/power.tcl whole` runs `benches/power_whole.sp`, the whole converter with the routed logic on the same frames in one ngspice process (as the bench was until this change), started at the end of the hold from `build/flow/sar_logic_start.ic`. It is run by `signoff sim runs/power/power_whole.toml power_whole --corner tt -j 1`.
+
+RESULTS
 
 ## Start after the hold
 
-After reset the logic runs 12 frames (3 us) of its start-up hold before the first conversion. On kit cells those frames would cost more than the whole present bench, so the bench starts the routed logic where the hold ends, with rst_n high from time zero. The hold ends at the clock edge that takes `held` to 12 and `cycle` from 14 to 15, and there every other register still has its reset value except `type_b`, which the end of the first hold frame clears. `flow/start_state.tcl` reads the flops of the routed netlist (each instance carries its register, bit and reset type, such as `x229_held_2__DFFE_PN0P`) and writes `build/flow/sar_logic_start.ic` at build time, one `.ic` a flop on the slave latch node `net5` of the reset-low `sg13g2_dfrbpq` cells. A register that resets high (PN1) is stored inverted in those cells. The script fails on a flop that names no register of the RTL, a reset type that differs from the RTL's, a bit held twice or not at all, and any other sequential cell (tests/start_state.test). With `cycle` at 15, the first clock edge at 4 ns takes the logic to cycle 0 of frame 0 without moving an output, which is what the reset-held logic does at the same edge, so the frames fall where the harness expects them.
+After reset the logic runs 12 frames (3 us) of its start-up hold before the first conversion. On kit cells those frames would cost more than the whole bench, so the whole run starts the routed logic where the hold ends, with rst_n high from time zero. The hold ends at the clock edge that takes `held` to 12 and `cycle` from 14 to 15, and there every other register still has its reset value except `type_b`, which the end of the first hold frame clears. `flow/start_state.tcl` reads the flops of the routed netlist (each instance carries its register, bit and reset type, such as `x229_held_2__DFFE_PN0P`) and writes `build/flow/sar_logic_start.ic` at build time, one `.ic` a flop on the slave latch node `net5` of the reset-low `sg13g2_dfrbpq` cells. A register that resets high (PN1) is stored inverted in those cells. The script fails on a flop that names no register of the RTL, a reset type that differs from the RTL's, a bit held twice or not at all, and any other sequential cell (tests/start_state.test). With `cycle` at 15, the first clock edge at 4 ns takes the logic to cycle 0 of frame 0 without moving an output, which is what the reset-held logic does at the same edge, so the frames fall where the harness expects them.
 
-The same deck, started this way at tt on a machine loaded by two other workers, gave total_mw 0.98685 (supply 0.96004, reference 0.02681) and the codes 341 and 682 in 60.8 minutes (`signoff sim` of a copy of this deck on commit 56ee3cc of the attempt below).
+## Earlier attempt at two runs
 
-## Two runs, not kept
-
-To shorten the bench we tried two runs in one command bench: the converter with the RTL in d_cosim for the analog share, and the routed logic alone on the converter's decisions and the SDC's load estimates for the logic's share. The converter run took 10.2 minutes and gave 0.81047 mW of analog supply power (0.00283 mW of stand-in buffers taken out) and 0.02779 mW of reference, which leaves 0.1486 mW for the logic against the whole run's total. The logic alone, though, is nearly as slow as the whole converter: its first 300 ns took 978 s of analysis, 73% of it in the 326 cells' PSP devices at about 40 timepoints a clock edge. With a 2 ns maximum step it stopped with a timestep too small on `sample` at 535 ns (reltol=1e-3) and at 691.5 ns (reltol=1e-4), at rising clock edges where `sample` does not switch. The two runs would have taken about 50 minutes against 61, so the split was not kept and the bench stays one whole run. Starting the logic run at the averaging window in the state the RTL has there is the next thing to try.
+A first split ran the logic alone after the converter, on the converter's own dec trace and from the end of the hold (branch power-split, commit 49e43a0). The two runs one after the other would have taken about 50 minutes against the whole run's 61, and the logic run stopped with a timestep too small at 535 ns and 691.5 ns with a 2 ns maximum step, so it was not kept. The bench above differs in three ways: the runs go side by side because the decisions come from the codes, the logic run covers only the window, and its maximum step is 1 ns.
