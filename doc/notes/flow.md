@@ -59,3 +59,5 @@ The power bench simulates the routed netlist on transistors. `flow/netlist_spice
 | routed netlist with wire capacitance, as the bench runs it | 0.978 | 0.951 | 31.8 min |
 
 The cells that the flow adds (clock tree, hold and repair buffers) cost 50 uW, and the wires 14 uW. The power row keeps 22 uW of margin. The bench now takes about twice as long as with the Yosys netlist, so its `minutes` is 90.
+
+The figures above come from the power bench as it was then, one ngspice run of the whole converter. It now runs the routed logic alone beside a converter run with the RTL logic (power-bench.md).
