@@ -56,7 +56,8 @@ xdut vdd 0 top_p top_n clk comp_en sample vcm vbn vbp dec comparator
 .nodeset v(vbn)=0.45 v(vbp)={vdd-0.6} v(xdut.xsr.q)=0 v(xdut.xsr.qb)={vdd}
 
 .save v(dec) v(top_p) v(top_n) v(vdd)
-.tran 20p {tend}
+* 200 ps print step: every sample's trip point within 1.5 uV of 20 ps (doc/notes/transient-step.md)
+.tran 200p {tend}
 
 .control
 run

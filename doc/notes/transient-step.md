@@ -35,4 +35,6 @@ Two more benches ran with a print step far below what their figures need: `fine_
 | 30 ps | 0.06866 | 0.1277 | 184.4 | 7.25 | 158 s |
 | 100 ps | 0.06862 | 0.1279 | 182.3 | 6.39 | 76 s |
 
-`fine_settle` now runs at 50 ps, where every figure is within 0.25% of the 20 ps run. `sampling` runs at 30 ps, where every row's figure is within 0.4% of the 10 ps run. The peak of `boot_stress_over_vdd_mv` falls between time points as the step grows and reads 10% low at 30 ps. It is a short overshoot of a few mV and no row, and bootstrap-turn-off-overstress.md gives its figures from 10 ps runs. The comparator decision bench keeps 20 ps, because its timing figures are read to one step: at 200 ps decision_ns read 1.2 against 1.04 and switch_off_ns 0.175 against 0.135.
+`fine_settle` now runs at 50 ps, where every figure is within 0.25% of the 20 ps run. `sampling` runs at 30 ps, where every row's figure is within 0.4% of the 10 ps run. The peak of `boot_stress_over_vdd_mv` falls between time points as the step grows and reads 10% low at 30 ps. It is a short overshoot of a few mV and no row, and bootstrap-turn-off-overstress.md gives its figures from 10 ps runs. The offset bench (`comparator_offset`) was run the same way with its 16 mismatch samples at tt, at 20 ps and at 200 ps. Every trip point moved by 0.5 to 1.5 uV (for example -331.3 to -332.0 uV on sample 13 and 446.7 to 445.7 uV on sample 9), against a search step of 67 uV, and the sigma went from 201 to 200 uV. The 17 runs took 637 s against 1712 s, so the bench now runs at 200 ps, and so do its shortened copies in the model bench.
+
+The comparator decision bench keeps 20 ps, because its timing figures are read to one step: at 200 ps decision_ns read 1.2 against 1.04 and switch_off_ns 0.175 against 0.135.
