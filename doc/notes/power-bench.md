@@ -33,13 +33,20 @@ Copies of the logic deck with the derived decisions of codes 170, 341 and 682 an
 | trapezoidal, reltol 1e-3, maximum step 1 ns | 0.15332 mW | right | 875 s |
 | trapezoidal, reltol 1e-3, maximum step 2 ns | stopped with timestep too small at 691.5 ns | | |
 
-A 1 ns maximum step costs 0.3% of the logic's power (0.0005 mW), so the logic run takes it. Gear integration with reltol 1e-4, as the converter runs, took about twice as long on a 100 ns stretch (208 s against 95 s) and gave the logic's current within 0.7% of the trapezoidal run.
+A 1 ns maximum step costs 0.3% of the logic's power (0.0005 mW), so the logic run takes it. Gear integration with reltol 1e-4, as the converter runs, took about twice as long on a 100 ns stretch of a copy without the analog loads (208 s against 95 s) and gave the logic's current within 0.7% of the trapezoidal run.
 
 ## Against the whole converter in one run
 
 `tclsh benches/power.tcl whole` runs `benches/power_whole.sp`, the whole converter with the routed logic on the same frames in one ngspice process (as the bench was until this change), started at the end of the hold from `build/flow/sar_logic_start.ic`. It is run by `signoff sim runs/power/power_whole.toml power_whole --corner tt -j 1`.
 
-RESULTS
+Both runs below were made at tt on the circuits and netlists of commit 7ae10f9 (the bench run from the working tree just before that commit, which changed only its printed messages), the whole run beside the bench run and up to seven other ngspice processes (folders build/power-whole and build/power-split of the working tree, not committed):
+
+| Run | supply_mw | reference_mw | total_mw | Codes | Wall time |
+|---|---|---|---|---|---|
+| whole converter, one run, frames 512, 341, 682 | 0.96591 | 0.02681 | 0.99273 | 512, 341, 682 | 5904 s |
+| power bench, two runs side by side | 0.96088 (analog 0.81047, logic 0.15041) | 0.02779 | 0.98867 | 512, 341, 682 | 637 s |
+
+The two runs read 0.0041 mW (0.41%) below the whole one: 0.0050 mW less supply power and 0.0010 mW more reference power. A whole run with frame 0 at 170 instead of 512 gave 0.99486 mW (supply 0.9681, reference 0.02676) in 3398 s, so the warm-up frame's code alone moves the figure by 0.2%. Where the remaining supply difference sits, in the logic's share (real analog inputs and the comparator's dec against the SDC loads and a PWL source) or in the analog's (edges of the routed logic against those of the RTL behind kit buffers), is not yet known: a whole run with the logic's supply metered on its own was started and stopped unfinished to free the machine for CI. Until that is known, the bench's figure should be read as up to 0.5% low against the one-run figure, which leaves the power row a margin of 0.7% in the one run (0.99273 mW) against 1.1% in the bench.
 
 ## Start after the hold
 
