@@ -33,7 +33,7 @@ Ports
    * - vrefp, vrefn
      - input
      - reference, 1.0 V and 0.2 V, 25 uA into the reference ladder at tt (``ratio``, S, CI run of
-       30b5949)
+       5bc2460)
    * - vinp, vinn
      - input
      - differential input, 0.2 to 1.0 V each, common mode 0.6 V
@@ -90,8 +90,8 @@ arrived, the first code with valid high was exact (runs/powerup/results.txt, E).
        both sides rests on vfm, the midpoint of the scaled reference.
    * - 5
      - At the rising edge the top switches open, which takes the sample, and the bootstrapped
-       switches open 189 ps later at tt and 273 ps later at ss_hot (``sampling``, E, CI run of
-       30b5949). The MSB trial starts.
+       switches open 188 ps later at tt and 273 ps later at ss_hot (``sampling``, E, CI run of
+       5bc2460). The MSB trial starts.
    * - 5 to 9
      - Coarse trials, MSB first, against vrefp and vrefn, with the fine groups still on vfm.
        Each trial is set at a rising edge and decided by the latch at the falling edge.
@@ -128,8 +128,8 @@ mean null codes over many frames, D = mean A - mean B, the ratio error is
    e = D / (64 - D)
 
 One code of D is about 1.6% of ratio, so a single pair of frames says little. The comparator's
-noise (102 uV rms at tt against a fine step of 347 uV at the top plate, about 0.3 steps,
-from ``comparator_noise`` and ``test_frame`` in the CI run of 30b5949) dithers the codes, and the mean of a few hundred frames resolves a
+noise (99 uV rms at tt against a fine step of 347 uV at the top plate, about 0.3 steps,
+from ``comparator_noise`` in the CI run of 5bc2460 and ``test_frame`` in the CI run of 30b5949) dithers the codes, and the mean of a few hundred frames resolves a
 few tenths of a code or better. For example, the logic bench sets e = +1.5%, a 1 mV offset and
 150 uV of noise on the model, and reads mean codes of 13.155 in A frames and 12.194 in B frames
 over 128 frames of each type, which gives e = 0.961 / 63.039 = +1.52% (``tclsh
@@ -146,17 +146,17 @@ Performance
 -----------
 
 Every figure below comes from the sign-off run (``signoff run signoff/hingeref_sar.toml``) in
-the fresh-clone CI run of commit 30b5949, and says where it comes from. M is the real-number
+the fresh-clone CI run of commit 5bc2460, and says where it comes from. M is the real-number
 model on parameters from transistor runs of the same corner, E a transistor run with the leaf cells as schematics and the capacitor
 array extracted from its layout, S a transistor run of schematics that does not hold the array,
 and L the logic (RTL in Icarus, or the routed layout in OpenROAD). The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and every
-limit applies at all four unless it names a corner.
+limit applies at all four unless it names a corner. The array's row comes from
+``signoff run signoff/cdac.toml`` in the same CI run.
 
-The table gives the sign-off run of commit 30b5949, before the fine arrays were parked on vfm
-and before the comparator change, except where a row names a later run. The runs on the present
-circuits, from the sign-off run of the fresh-clone CI run of commit 6c8b81c, are listed in the
-README's results table; this table has not been redone from that run yet.
+The power bench runs the converter with the RTL logic and the routed logic alone side by side
+on the same frames. One whole-converter run on the same frames read 0.993 mW at tt, 0.4% above
+the bench (doc/notes/power-bench.md).
 
 .. list-table::
    :header-rows: 1
@@ -178,43 +178,43 @@ README's results table; this table has not been redone from that run yet.
      -
    * - SNDR, -1 dBFS at 1.903 MHz (dB)
      - at least 56
-     - 59.10
-     - 59.34
-     - 58.77
-     - 58.71
+     - 59.36
+     - 59.60
+     - 59.15
+     - 58.99
      - M, ``model``
    * - SFDR, same record (dB)
      - at least 70, stretch
-     - 73.33
-     - 73.22
-     - 73.01
-     - 73.39
+     - 73.30
+     - 73.60
+     - 73.46
+     - 73.21
      - M, ``model``
    * - largest abs(DNL) (LSB)
      - at most 0.5, stretch
      - 0.390
-     - 0.467
-     - **0.525**
-     - 0.406
+     - 0.357
+     - 0.317
+     - 0.345
      - M, ``model``
    * - largest abs(INL), end-point fit (LSB)
      - printed
-     - 0.329
-     - 0.404
-     - 0.458
-     - 0.349
+     - 0.285
+     - 0.268
+     - 0.276
+     - 0.265
      - M, ``model``
    * - model against transistor codes, six inputs (LSB)
      - at most 1
      - 0
-     - 0
+     - 1
      - 0
      - 0
      - M and E, ``model``
    * - six ramp conversions, largest code error (LSB)
      - 1 at tt, 2 at every corner
      - 0
-     - 0
+     - 1
      - 0
      - 0
      - E, ``ramp``
@@ -227,11 +227,11 @@ README's results table; this table has not been redone from that run yet.
      - E, ``ramp``
    * - power, supply and reference, routed logic (mW)
      - at most 1.0, at tt
-     - 0.978
+     - 0.989
      -
      -
      -
-     - E, ``power``
+     - E, ``power``, converter run and routed logic run side by side
    * - **Scaled reference**
      -
      -
@@ -262,16 +262,16 @@ README's results table; this table has not been redone from that run yet.
      - S, ``model``
    * - refbuf_low phase margin (deg), loop gain (dB)
      - at least 55
-     - 89.8, 71.3
+     - 89.7, 71.3
      - 94.9, 72.0
-     - 91.4, 67.9
-     - 82.2, 70.6
+     - 91.3, 67.9
+     - 82.1, 70.6
      - S, ``refbuf``
    * - refbuf_high phase margin (deg), loop gain (dB)
      - at least 55
      - 85.0, 81.0
      - 81.5, 84.2
-     - 89.5, 75.6
+     - 89.4, 75.6
      - 79.0, 74.2
      - S, ``refbuf``
    * - replica bias loop phase margin (deg)
@@ -287,13 +287,13 @@ README's results table; this table has not been redone from that run yet.
      - 0.057
      - 0.071
      - 0.016
-     - E, ``fine_settle`` on the parked arrays (doc/notes/fine-array-park.md)
+     - E, ``fine_settle``
    * - fine group recovery at reconnection (ps)
      - at most 500, own row
-     - 79
-     - 222
-     - 199
-     - 55
+     - 184
+     - 394
+     - 351
+     - 244
      - E, ``sampling``
    * - reference start-up, every device current (us)
      - at most 2, own row
@@ -318,10 +318,10 @@ README's results table; this table has not been redone from that run yet.
      -
    * - input noise, estimate from .noise (uV rms)
      - at most 200, at ss_hot
-     - 102.0
-     - 85.7
-     - 117.9
-     - 118.7
+     - 98.6
+     - 82.5
+     - 114.0
+     - 114.9
      - E, ``comparator_noise``
    * - first preamplifier gain
      - at least 5, own row
@@ -332,14 +332,14 @@ README's results table; this table has not been redone from that run yet.
      - E, ``comparator_noise``
    * - wrong decisions, decision time (ns)
      - 0 wrong, own row
-     - 0, 0.74
-     - 0, 1.22
-     - 0, 1.16
-     - 0, 0.62
+     - 0, 1.04
+     - 0, 1.58
+     - 0, 1.64
+     - 0, 0.92
      - E, ``comparator``
    * - residual offset, 16 mismatch samples (uV)
      - within ±800, at tt, own row
-     - -331 to 447 (sigma 201, commit eaab2fd)
+     - -332 to 446 (sigma 200)
      -
      -
      -
@@ -353,7 +353,7 @@ README's results table; this table has not been redone from that run yet.
      -
    * - test frame, settled P move against prediction (fine steps)
      - at most 0.25, at tt, own row
-     - 0.022
+     - 0.021
      -
      -
      -
@@ -381,14 +381,14 @@ README's results table; this table has not been redone from that run yet.
      - L, ``flow``
    * - worst setup slack, slow and fast corners, 5% derate (ns)
      - at least 0
-     - 0.0464 (slow; fast 0.9085)
+     - 0.0986 (slow)
      -
      -
      -
      - L, ``flow``
    * - worst hold slack, slow and fast corners, 5% derate (ns)
      - at least 0
-     - 0.1901 (fast; slow 0.4554)
+     - 0.1832 (fast)
      -
      -
      -
@@ -406,7 +406,7 @@ README's results table; this table has not been redone from that run yet.
      - 3.3e-5
      -
      - 2.2e-6
-     - E, ``array`` in ``signoff run signoff/cdac.toml`` (CI run of 30b5949 in plain ngspice)
+     - E, ``array`` in ``signoff run signoff/cdac.toml``
 
 The model's parameters at each corner come from runs inside the model bench: the ratio and its
 sigma from the ratio deck and 16 fixed-seed samples of it, every group's capacitance from the

@@ -35,15 +35,15 @@ The DAC uses the scaled-reference technique. Each side has a coarse array of 32 
 
 ## Results
 
-Every figure below comes from the sign-off run of the fresh-clone CI run of commit 6c8b81c (`signoff run signoff/hingeref_sar.toml`, in `.ci/run`), which ended SIGNOFF PASS with nothing pending. M marks the real-number model on parameters from transistor runs of the same corner, E a transistor run with the leaf cells as schematics and the capacitor array extracted from its layout, S a schematic run that does not hold the array, and L the logic. The [datasheet](doc/datasheet.rst) has the converter's other rows.
+Every figure below comes from the sign-off run of the fresh-clone CI run of commit 5bc2460 (`signoff run signoff/hingeref_sar.toml`, in `.ci/run`), which ended SIGNOFF PASS with nothing pending. M marks the real-number model on parameters from transistor runs of the same corner, E a transistor run with the leaf cells as schematics and the capacitor array extracted from its layout, S a schematic run that does not hold the array, and L the logic. The [datasheet](doc/datasheet.rst) has the converter's other rows.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench, view |
 |---|---|---|---|---|---|---|
-| SNDR, -1 dBFS at 1.903 MHz (dB) | 56 | 59.36 | 59.61 | 59.14 | 58.99 | `model`, M |
-| SFDR (dB) | 70, stretch | 73.24 | 73.61 | 73.49 | 73.16 | `model`, M |
-| largest abs(DNL) (LSB) | 0.5, stretch | 0.343 | 0.357 | 0.317 | 0.344 | `model`, M |
+| SNDR, -1 dBFS at 1.903 MHz (dB) | 56 | 59.36 | 59.60 | 59.15 | 58.99 | `model`, M |
+| SFDR (dB) | 70, stretch | 73.30 | 73.60 | 73.46 | 73.21 | `model`, M |
+| largest abs(DNL) (LSB) | 0.5, stretch | 0.390 | 0.357 | 0.317 | 0.345 | `model`, M |
 | model against transistor codes (LSB) | 1 | 0 | 1 | 0 | 0 | `model`, M and E |
-| top-plate agreement, model against transistors (LSB) | 0.1, own row | 0.0385 | 0.0339 | 0.0442 | 0.0518 | `model`, M and E |
+| top-plate agreement, model against transistors (LSB) | 0.1, own row | 0.0388 | 0.0339 | 0.0444 | 0.0519 | `model`, M and E |
 | step at a coarse boundary from the offset at 3 sigma (LSB) | 0.1, own row | 0.000 | 0.000 | 0.000 | 0.000 | `model`, M |
 | ramp error, six conversions (LSB) | 1 at tt, 2 at every corner | 0 | 1 | 0 | 0 | `ramp`, E |
 | fine-to-full ratio error (%) | ±0.5 | 0.0023 | | | | `ratio`, S |
@@ -51,12 +51,12 @@ Every figure below comes from the sign-off run of the fresh-clone CI run of comm
 | largest trial error of the sampling bench (LSB) | 0.25, own row | 0.069 | 0.075 | 0.047 | 0.078 | `sampling`, E |
 | fine-reference residue, weighted (LSB) | 0.1, own row | 0.028 | 0.057 | 0.071 | 0.016 | `fine_settle`, E |
 | comparator noise, estimate from .noise (uV rms) | 200 at ss_hot | 98.6 | 82.5 | 114.0 | 114.9 | `comparator_noise`, E |
-| power, supply and reference (mW) | 1.0 at tt | 0.993 | | | | `power`, E with the routed logic |
+| power, supply and reference (mW) | 1.0 at tt | 0.989 | | | | `power`, E with the routed logic |
 | test frame move against prediction (fine steps) | 0.25 at tt, own row | 0.021 | | | | `test_frame`, E |
 | logic bench failures, unknown outputs after reset | 0, 0 at tt | 0, 0 | | | | `logic`, L |
 | route violations, setup and hold slack (ns) | 0, 0, 0 at tt | 0, 0.0986, 0.1832 | | | | `flow`, L |
 
-The DNL and SFDR rows are stretch rows, printed and gating nothing. Of the power, 0.966 mW comes from the supply and 0.027 mW from the reference, with the placed and routed logic of the flow on kit cells and its extracted wire capacitance, started at the end of the start-up hold (doc/notes/power-bench.md). The margin on the power row is thin, 0.7%. After every reset the converter runs 12 frames of a start-up hold before its first conversion; `make powerup` shows the first valid code exact at ss_cold from a supply ramp (doc/notes/startup-hold.md).
+The DNL and SFDR rows are stretch rows, printed and gating nothing. The DNL edge search runs at the ratio bound with the lower SNDR; at tt the two bounds tied at 59.36 dB in this run and the search took the low bound (0.390 LSB), where an earlier run at tt took the high bound (0.343 LSB). Of the power, 0.961 mW comes from the supply (0.810 mW analog, 0.150 mW for the placed and routed logic on kit cells with its extracted wire capacitance) and 0.028 mW from the reference. The bench runs the converter with the RTL logic and the routed logic alone side by side on the same frames and checks the one against the other. On the same frames one whole-converter run read 0.993 mW, 0.4% more, so the power row keeps less margin than the bench shows (doc/notes/power-bench.md). After every reset the converter runs 12 frames of a start-up hold before its first conversion; `make powerup` shows the first valid code exact at ss_cold from a supply ramp (doc/notes/startup-hold.md).
 
 The comparator decision bench (`comparator`) resets the top plates with the converter's own `top_switch` and starts each frame's first trial only once both switches are off (source-gate voltage of 0.2 V or less). The 0.2 to 0.3 mV that an earlier version left on the plates came from the bench, whose first input arrived while the switch still conducted (doc/notes/comparator-noise-bench.md).
 
@@ -75,7 +75,7 @@ On a fresh machine, these two commands do all the set-up themselves:
     make ramp-tt     # builds the netlists, the layout, the RTL and model images and the routed logic, then runs the ramp bench at tt
     make test        # the tcltest suite of the measurement scripts
 
-`bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage. In a fresh-clone run of commit 6c8b81c with the shared folder beside it and an empty HOME, both configurations ended SIGNOFF PASS and every planted fault was caught. The build took 139 s and the sign-off stage 5872 s on 8 cores, about 100 minutes in all, far over the 30 minute aim. The power bench sets that length: it runs the routed logic's kit cells on transistors and took most of the run, finishing alone at the end.
+`bash .ci/run` installs the Debian packages it uses, builds everything from source, runs the tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and the time of every stage. In a fresh-clone run of commit 5bc2460 with the shared folder beside it and an empty HOME, both configurations ended SIGNOFF PASS, every planted fault was caught and nothing was pending. The build took 135 s and the sign-off stage 2878 s on 8 cores, about 50 minutes in all (one other ngspice run shared the machine for its first 7 minutes), against the 30 minute aim. The ramp runs set that length now: the ramp bench and the model bench's own transistor ramp took 24 to 32 minutes a corner on the loaded machine, and the power bench 19 minutes.
 
 Two longer runs stay out of CI, and their output is committed:
 
