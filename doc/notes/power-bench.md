@@ -9,7 +9,7 @@ On transistors the routed logic costs more than the analog: its 341 kit cells ho
 - The converter run (`benches/power.sp`) has every analog block on transistors and the logic as the product's RTL in d_cosim, behind the kit buffers of `spice/sar_logic_cosim.spice`. Those buffers take their supply through `vbuffers`, so their current is measured and taken out. It gives the analog's share of the supply power and the bench reference's power, over the window.
 - The logic run (`benches/power_logic.sp`) has the routed netlist alone. Every analog line carries the load that `flow/sar_logic.sdc` gives it (50 fF on the phases, 20 fF on each DAC line and on share), and dec is a PWL source with the decisions that the frames' codes give. It gives the logic's share over the same window.
 
-The bench adds the two shares and prints supply_mw, reference_mw and total_mw, with analog_mw, logic_mw and buffers_mw beside them.
+The bench adds the two shares and prints supply_mw, reference_mw and total_mw, with analog_mw, logic_mw and buffers_mw beside them. In the fresh-clone CI run of 5bc2460, with the other benches on all eight cores, the converter run ended after 958 s and the logic run after 1122 s, so the bench took about 19 minutes there against 10.6 minutes on a lighter machine (the run in the table below). The 15 minute aim is not met under that load.
 
 The logic run does not wait for the converter's decisions. In sar_logic each trial decides the inverse of its code bit (dec = 1 clears the bit), the trial of bit b fills cycle 14 - b of its frame, and the latch fires at that cycle's falling edge (`power::decisions` in `benches/measure/power.tcl`). In the converter run at tt dec crossed half the supply 0.74 to 1.13 ns after the falling edge and swung in about 50 ps (26 edges of run 1 below), so the driven edges start 0.9 ns after it and last 50 ps. After both runs the bench checks:
 
