@@ -72,15 +72,12 @@ proc power_bench::split {} {
     set frames [power_bench::frames_include]
 
     # The logic run starts in the last trial of frame 0, 15 periods into the converter's time,
-    # so that its first clock edge starts the window. There every register holds its value
-    # at the end of the hold (flow/start_state.tcl) except those of the trials: cycle 14,
-    # frame 0's decisions above bit 0 with bit 0 under trial, and the trial phases. dec holds
-    # the decision of bit 0, which the first edge takes.
+    # so that its first clock edge starts the window (start_state::last_trial). dec holds the
+    # decision of bit 0, which that edge takes.
     set shift [expr {15 * [dict get $timing period]}]
-    set state [dict create cycle 14 trial [expr {([lindex $codes 0] & 0x3fe) | 1}] \
-                   sample 0 track 0 fine_en 1 share 1 comp_en 1]
     set flops [start_state::from_netlist \
-                   [records::read_text build/flow/sar_logic.spice "routed netlist"] $state]
+                   [records::read_text build/flow/sar_logic.spice "routed netlist"] \
+                   [start_state::last_trial [lindex $codes 0]]]
 
     # Drive of the logic run: dec from the codes, the analog lines' loads and the start state
     set driven [power::decisions $codes $timing]

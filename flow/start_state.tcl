@@ -110,6 +110,17 @@ proc start_state::from_netlist {text {values {}}} {
     return $lines
 }
 
+# Registers that differ from the end of the hold in cycle 14 of the first frame, the last
+# trial, when that frame converts to code: bits 9 to 1 decided, bit 0 under trial, and the
+# trial phases of cycle 13's edge
+proc start_state::last_trial {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+        error "no 10-bit code: $code"
+    }
+    return [dict create cycle 14 trial [expr {($code & 0x3fe) | 1}] \
+                sample 0 track 0 fine_en 1 share 1 comp_en 1]
+}
+
 # .ic lines of the storage nodes under the logic's instance path, high at the supply
 proc start_state::ic_lines {lines prefix} {
     set result {}

@@ -48,6 +48,12 @@ test start-1.12 {a value for no register fails} -body {
 test start-1.13 {a value that is no number fails} -body {
     state_of {} {cycle 1x}
 } -returnCodes error -result {cycle has 4 bits and cannot hold 1x}
+test start-1.14 {the last trial of a frame converting 512 and of one converting 171} -body {
+    list [start_state::last_trial 512] [dict get [start_state::last_trial 171] trial]
+} -result {{cycle 14 trial 513 sample 0 track 0 fine_en 1 share 1 comp_en 1} 171}
+test start-1.15 {a code beyond 10 bits fails} -body {
+    start_state::last_trial 1024
+} -returnCodes error -result {no 10-bit code: 1024}
 test start-1.5 {a flop whose reset type differs from the RTL fails} -body {
     state_of {held_2__DFFE_PN0P held_2__DFFE_PN1P}
 } -returnCodes error -match glob -result {*resets to 1, but bit 2 of held resets to 0*}
