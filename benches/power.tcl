@@ -5,8 +5,8 @@ source [file join $here measure power.tcl]
 source [file join [file dirname $here] flow start_state.tcl]
 
 namespace eval power_bench {
-    # Frame 0 warms up from the operating point with empty bootstrap capacitors, so we set it
-    # just above mid-scale and check only frames 1 and 2 in the converter run
+    # Frame 0 is the converter run's first conversion from its operating point, which read
+    # 169 for 170.5 LSB once, so we set it just above mid-scale and check frames 1 and 2 there
     variable codes {512 341 682}
     variable first_checked 1
 
