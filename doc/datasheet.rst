@@ -155,7 +155,8 @@ limit applies at all four unless it names a corner. The array's row comes from
 ``signoff run signoff/cdac.toml`` in the same CI run.
 
 The power bench runs the converter with the RTL logic and the routed logic alone side by side
-on the same frames. One whole-converter run on the same frames read 0.993 mW at tt, 0.4% above
+on the same frames. One whole-converter run on the same frames (E, ``tclsh benches/power.tcl
+whole`` on the circuits of 7ae10f9) read 0.993 mW at tt, 0.4% above
 the bench (doc/notes/power-bench.md).
 
 .. list-table::

@@ -56,7 +56,7 @@ Every figure below comes from the sign-off run of the fresh-clone CI run of comm
 | logic bench failures, unknown outputs after reset | 0, 0 at tt | 0, 0 | | | | `logic`, L |
 | route violations, setup and hold slack (ns) | 0, 0, 0 at tt | 0, 0.0986, 0.1832 | | | | `flow`, L |
 
-The DNL and SFDR rows are stretch rows, printed and gating nothing. The DNL edge search runs at the ratio bound with the lower SNDR; at tt the two bounds tied at 59.36 dB in this run and the search took the low bound (0.390 LSB), where an earlier run at tt took the high bound (0.343 LSB). Of the power, 0.961 mW comes from the supply (0.810 mW analog, 0.150 mW for the placed and routed logic on kit cells with its extracted wire capacitance) and 0.028 mW from the reference. The bench runs the converter with the RTL logic and the routed logic alone side by side on the same frames and checks the one against the other. On the same frames one whole-converter run read 0.993 mW, 0.4% more, so the power row keeps less margin than the bench shows (doc/notes/power-bench.md). After every reset the converter runs 12 frames of a start-up hold before its first conversion; `make powerup` shows the first valid code exact at ss_cold from a supply ramp (doc/notes/startup-hold.md).
+The DNL and SFDR rows are stretch rows, printed and gating nothing. The DNL edge search runs at the ratio bound with the lower SNDR; at tt the two bounds tied at 59.36 dB in this run and the search took the low bound (0.390 LSB), where an earlier run at tt took the high bound (0.343 LSB). Of the power, 0.961 mW comes from the supply (0.810 mW analog, 0.150 mW for the placed and routed logic on kit cells with its extracted wire capacitance) and 0.028 mW from the reference. The bench runs the converter with the RTL logic and the routed logic alone side by side on the same frames and checks the one against the other. On the same frames one whole-converter run with the routed logic on transistors (E, `tclsh benches/power.tcl whole` through runs/power/power_whole.toml on the circuits of 7ae10f9) read 0.993 mW, 0.4% more, so the power row keeps less margin than the bench shows (doc/notes/power-bench.md). After every reset the converter runs 12 frames of a start-up hold before its first conversion; `make powerup` shows the first valid code exact at ss_cold from a supply ramp (doc/notes/startup-hold.md).
 
 The comparator decision bench (`comparator`) resets the top plates with the converter's own `top_switch` and starts each frame's first trial only once both switches are off (source-gate voltage of 0.2 V or less). The 0.2 to 0.3 mV that an earlier version left on the plates came from the bench, whose first input arrived while the switch still conducted (doc/notes/comparator-noise-bench.md).
 

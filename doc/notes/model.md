@@ -39,7 +39,7 @@ The offset bench is run on the nominal header and on the mismatch headers of see
 
 At tt on the circuit of 4c4a5da, one shortened run gave a trip point of -34.0 uV in 52 s, and the full bench -17.9 uV in 122 s, both beside five other ngspice processes on the machine (the probe folders build/sim-probe2, not committed). A 24-trial run over ±3.2 mV took 88 s in the same conditions, too long for 17 runs beside the ramp.
 
-These 17 runs, the comparator_charge deck, the sampling bench and fine_settle go one after another in a second ngspice process beside the ratio, array, noise and ramp runs (fine_settle moved into the queue once its print step went from 20 to 50 ps, transient-step.md, so that the ramp starts after about a minute of block runs). They took about 15 minutes at the 52 s above (before the offset bench went to a 200 ps print step, which took the full bench's 17 runs from 1712 s to 637 s, transient-step.md), while the ramp alone took 25 minutes on the same loaded machine and 9 to 12 minutes on a quiet one, so they add to the bench's processor time and not to its length. The bench never runs more than two ngspice processes at once, and when it stops early it ends the queue's running simulation.
+These 17 runs, the comparator_charge deck, the sampling bench and fine_settle go one after another in a second ngspice process beside the ratio, array, noise and ramp runs (fine_settle moved into the queue once its print step went from 20 to 50 ps, transient-step.md, so that the ramp starts after 29 to 39 s of block runs in the CI run of 5bc2460). They took about 15 minutes at the 52 s above (before the offset bench went to a 200 ps print step, which took the full bench's 17 runs from 1712 s to 637 s, transient-step.md), while the ramp alone took 25 minutes on the same loaded machine and 9 to 12 minutes on a quiet one, so they add to the bench's processor time and not to its length. The bench never runs more than two ngspice processes at once, and when it stops early it ends the queue's running simulation.
 
 ## Runs on the model
 

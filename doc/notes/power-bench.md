@@ -7,17 +7,17 @@ The power row (`power.total_mw`, at most 1.0 mW at tt) is judged by `benches/pow
 On transistors the routed logic costs more than the analog: its 341 kit cells hold about 3000 PSP devices, and each Newton iteration spends about 22 ms in them alone on this machine. The bench therefore runs two ngspice processes at once, each in its own folder:
 
 - The converter run (`benches/power.sp`) has every analog block on transistors and the logic as the product's RTL in d_cosim, behind the kit buffers of `spice/sar_logic_cosim.spice`. Those buffers take their supply through `vbuffers`, so their current is measured and taken out. It gives the analog's share of the supply power and the bench reference's power, over the window.
-- The logic run (`benches/power_logic.sp`) has the routed netlist alone. Every analog line carries the load that `flow/sar_logic.sdc` gives it (50 fF on the phases, 20 fF on each DAC line and on share), and dec is a PWL source with the decisions that the frames' codes give. It gives the logic's share over the same window.
+- The logic run (`benches/power_logic.sp`) has the routed netlist alone. Every analog line carries the load that `flow/sar_logic.sdc` gives it (50 fF on the phases, 20 fF on each DAC line and on share), and dec is a PWL source with the decisions that the frames' codes give. It gives the logic's share over the same window. dec comes straight from the PWL source, with no driving cell (the SDC gives it a sg13g2_buf_1), so the charge of the logic's dec input is drawn from that source and not counted; in the whole run the comparator's sr_latch supplies it from vdd.
 
 The bench adds the two shares and prints supply_mw, reference_mw and total_mw, with analog_mw, logic_mw and buffers_mw beside them. In the fresh-clone CI run of 5bc2460, with the other benches on all eight cores, the converter run ended after 958 s and the logic run after 1122 s, so the bench took about 19 minutes there against 10.6 minutes on a lighter machine (the run in the table below). The 15 minute aim is not met under that load.
 
-The logic run does not wait for the converter's decisions. In sar_logic each trial decides the inverse of its code bit (dec = 1 clears the bit), the trial of bit b fills cycle 14 - b of its frame, and the latch fires at that cycle's falling edge (`power::decisions` in `benches/measure/power.tcl`). In the converter run at tt dec crossed half the supply 0.74 to 1.13 ns after the falling edge and swung in about 50 ps (26 edges of run 1 below), so the driven edges start 0.9 ns after it and last 50 ps. After both runs the bench checks:
+The logic run does not wait for the converter's decisions. In sar_logic each trial decides the inverse of its code bit (dec = 1 clears the bit), the trial of bit b fills cycle 14 - b of its frame, and the latch fires at that cycle's falling edge (`power::decisions` in `benches/measure/power.tcl`). In the converter run at tt dec crossed half the supply 0.74 to 1.13 ns after the falling edge and swung in about 50 ps (26 edges of the first run at tt), so the driven edges start 0.9 ns after it and last 50 ps. After both runs the bench checks:
 
 - both runs averaged over the same window;
 - the logic run converted 512, 341 and 682, and the converter run 341 and 682;
 - from the first trial of frame 1 on, the converter's dec (written by `wrdata` at every time point and read back as rail-to-rail edges by `power::dec_edges`) makes the same edges as the driven one in the same order, each within 3.9 ns, the half of the low phase that the SDC gives the comparator. The largest difference is printed as dec_offset_ns.
 
-Any failed check, a missing figure or a run that stops fails the bench. Frame 0's code is not checked in the converter run: it is the first conversion from the operating point, where the bootstrap capacitors hold no charge. In run 1 below it gave 169 for an input at 170.5 LSB (frames 1 and 2 exact), so the bench puts frame 0 half an LSB above mid-scale, where a small gain error of that frame leaves the code alone, and the logic run is driven with the decisions of 512 there.
+Any failed check, a missing figure or a run that stops fails the bench. Frame 0's code is not checked in the converter run, which starts it from its operating point with the RTL logic just out of reset. In the first run of the bench at tt, with frame 0 at 170.5 LSB, that frame gave 169 (frames 1 and 2 exact), while the whole run with the routed logic below converted 170 there. We have not found the cause. The bench now puts frame 0 half an LSB above mid-scale, where both runs and the CI run of 5bc2460 gave 512, and the logic run is driven with the decisions of 512 there.
 
 ## The logic run starts at the window
 
