@@ -95,7 +95,7 @@ Note that the 16 fixed seeds give a ratio sigma near 0.05%, while 64 seeds of th
 
 ## Time
 
-The bench prints its own times. At tt it took 825 s on one core, 215 s of block runs (fine_settle about 145 s and comparator_offset about 60 s, from the times of their logs), 556 s of ramp and 54 s of model. ss_hot and ff_hot ran at the same time and ss_cold alone, all beside other work on the machine, and took 1040 to 1090 s, of which the ramp took 713 to 739 s. The same tt run on commit 1e19967 (`--out build/run-model-tt-head`) gave the same figures to the last digit in 981 s, with 668 s of ramp. The bench's `minutes` is 25 for that reason.
+The bench prints its own times. At tt it took 825 s on one core, 215 s of block runs (fine_settle about 145 s and comparator_offset about 60 s, from the times of their logs), 556 s of ramp and 54 s of model. ss_hot and ff_hot ran at the same time and ss_cold alone, all beside other work on the machine, and took 1040 to 1090 s, of which the ramp took 713 to 739 s. The same tt run on commit 1e19967 (`--out build/run-model-tt-head`) gave the same figures to the last digit in 981 s, with 668 s of ramp. The bench's `minutes` was 25 for that reason. It is 80 now: in the CI run of 5bc2460 the bench's ramp alone took 1418 to 1896 s a corner on a machine loaded by the other benches.
 
 The comparator_charge deck added for the input charge takes about 8 s at tt and runs in the queue. The tt run of commit 7117e88 took 2245 s, 543 s of block runs, 1340 s of ramp and 362 s of model, and the ss_cold run 2264 s (658, 1236 and 370 s), while other benches kept the machine at a load average of 4 to 8. Their model part still had the slower search of the input charge described above. The tt run of commit d0ddc39, with the search on the slopes (`--out build/model-tt-d0ddc39`), gave every figure of the tt run to the last printed digit in 1893 s, 538 s of block runs, 1193 s of ramp and 162 s of model.
 
